@@ -1,0 +1,48 @@
+tinstart pair transconductance at start-up bias
+
+vsupply vdd 0 {vdd}
+
+* enabled from the start
+ven enable 0 {vdd}
+ren enable en 1k
+
+xref vdd 0 ena enb iref bias_ref
+xmirror vdd 0 en ena enb iref vtail vbuf bias_mirror
+xcore dp dn gp gn vtail enb vtune code0 code1 code2 vdd 0 core
+
+* tank at dc, drain currents read by the drain sources
+vdrainp vdd dp 0
+vdrainn vdd dn 0
+
+* differential gate step, -1 mV from 300 ns, +1 mV from 400 ns
+vgatep gp vdd pwl(0 0 300n 0 300.1n -0.5m 400n -0.5m 400.1n 0.5m)
+vgaten gn vdd pwl(0 0 300n 0 300.1n 0.5m 400n 0.5m 400.1n -0.5m)
+
+* code 7, mid fine voltage
+vcode high 0 {vdd}
+rcode2 high code2 1k
+rcode1 high code1 1k
+rcode0 high code0 1k
+vtune tune 0 {vdd/2}
+rtune tune vtune 1k
+
+* buffer sinks as the load on vbuf
+xsinkp sinkp vbuf 0 0 sg13_lv_nmos w=32u l=0.26u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xsinkn sinkn vbuf 0 0 sg13_lv_nmos w=32u l=0.26u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+vsinkp vdd sinkp 0
+vsinkn vdd sinkn 0
+
+.control
+save i(vdrainp) i(vdrainn)
+tran 100p 500n 0 1n
+meas tran low avg i(vdrainp) from=380n to=400n
+meas tran high avg i(vdrainp) from=480n to=500n
+meas tran tail avg i(vdrainp) from=280n to=300n
+meas tran tailn avg i(vdrainn) from=280n to=300n
+let gm_ms = (high-low)/1e-3*1e3
+let tail_ma = (tail+tailn)*1e3
+echo "gm_ms = $&gm_ms"
+echo "tail_ma = $&tail_ma"
+.endc
+
+.end

@@ -1,0 +1,42 @@
+tinstart wake-up from power-down, code 7, mid fine voltage
+.include ../spice/tinstart.sp
+
+vsupply vdd 0 {vdd}
+xdut vdd 0 en code2 code1 code0 vtune outp outn tinstart
+
+* enable edge at 10 ns
+ven enable 0 pwl(0 0 10n 0 10.1n {vdd})
+ren enable en 1k
+
+* code 7, mid fine voltage
+vcode high 0 {vdd}
+rcode2 high code2 1k
+rcode1 high code1 1k
+rcode0 high code0 1k
+vtune tune 0 {vdd/2}
+rtune tune vtune 1k
+
+* mixer load
+xloadp outp 0 cap_cmim w=8.1u l=8.1u
+xloadn outn 0 cap_cmim w=8.1u l=8.1u
+
+* seed, 100 uV differential on the code 7 tank
+iseed xdut.dn xdut.dp pulse(0 3.4u 10.05n 10p 10p 10p 1)
+
+.options vntol=1n
+
+.control
+save v(vdd) i(vsupply) v(xdut.dp) v(xdut.dn) v(outp) v(outn) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)
+tran 5p 510n 0 5p
+let supply_power = -v(vdd)*i(vsupply)
+let tail = -i(l.xdut.xtp.l1)-i(l.xdut.xtn.l1)
+meas tran power avg supply_power from=450n to=500n
+meas tran tail_current avg tail from=450n to=500n
+let power_mw = power*1e3
+let tail_ma = tail_current*1e3
+echo "power_mw = $&power_mw"
+echo "tail_ma = $&tail_ma"
+write wakeup.raw v(xdut.dp) v(xdut.dn) v(outp) v(outn)
+.endc
+
+.end

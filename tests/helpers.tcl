@@ -1,0 +1,89 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tools [file join $root tools]
+set cases [file join $root tests cases]
+set synthetic [file join $cases synthetic]
+
+# value within a relative tolerance, written as -result {value tolerance}
+proc within {expected actual} {
+    lassign $expected value tolerance
+    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance * abs($value)}
+}
+customMatch within within
+
+# simulator outputs go to a scratch folder under /tmp
+proc scratch {} {
+    set folder [file join /tmp tinstart-tests-[pid]]
+    file mkdir $folder
+    return $folder
+}
+
+proc simulate {deck folder} {
+    set here [pwd]
+    cd $folder
+    try {
+        exec -ignorestderr ngspice -b [file join $::cases $deck]
+    } finally {
+        cd $here
+    }
+}
+
+# exit status and combined output of one post script
+proc post {script folder args} {
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {
+        exec -ignorestderr [info nameofexecutable] [file join $::tools $script] {*}$args 2>@1
+    } output options]
+    unset ::env(SIGNOFF_DIR)
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    return [list $status $output]
+}
+
+# name = number lines as a dict
+proc figures {output} {
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc copy_head {source target fraction} {
+    set channel [open $source rb]
+    set data [read $channel]
+    close $channel
+    set channel [open $target wb]
+    puts -nonewline $channel [string range $data 0 [expr {int([string length $data] * $fraction) - 1}]]
+    close $channel
+}
+
+# cut an ascii raw file in the middle of a line about halfway through
+proc cut_line {source target} {
+    set channel [open $source rb]
+    set data [read $channel]
+    close $channel
+    set middle [expr {[string length $data] / 2}]
+    set start [string last "\n" $data $middle]
+    set end [string first "\n" $data $middle]
+    set channel [open $target wb]
+    puts -nonewline $channel [string range $data 0 [expr {($start + $end) / 2}]]
+    close $channel
+}
+
+# whole points removed, every line complete
+proc drop_points {source target} {
+    set channel [open $source rb]
+    set data [read $channel]
+    close $channel
+    set end [string first "\n\n" $data [expr {[string length $data] / 2}]]
+    set channel [open $target wb]
+    puts -nonewline $channel [string range $data 0 [expr {$end + 1}]]
+    close $channel
+}

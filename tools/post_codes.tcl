@@ -1,0 +1,27 @@
+set here [file dirname [info script]]
+source [file join $here rawfile.tcl]
+source [file join $here envelope.tcl]
+source [file join $here tone.tcl]
+
+proc main {} {
+    set folder [tone::run_folder]
+    set frequencies {}
+    for {set code 0} {$code < 8} {incr code} {
+        set raw [rawfile::load [file join $folder codes_$code.raw]]
+        set frequency [lindex [tone::measure $raw v(xdut.dp) v(xdut.dn)] 0]
+        puts [format "freq_code%d_ghz = %.6g" $code [expr {1e-9 * $frequency}]]
+        lappend frequencies $frequency
+    }
+
+    # a step that raises the frequency counts as negative
+    set steps [lmap higher [lrange $frequencies 0 end-1] lower [lrange $frequencies 1 end] {
+        expr {1e-6 * ($higher - $lower)}
+    }]
+    puts [format "min_step_mhz = %.6g" [tcl::mathfunc::min {*}$steps]]
+    puts [format "max_step_mhz = %.6g" [tcl::mathfunc::max {*}$steps]]
+}
+
+if {[catch main message]} {
+    puts stderr "post_codes: $message"
+    exit 1
+}
