@@ -1,11 +1,16 @@
 .subckt bias_ref vdd vss ena enb iref
 
 * beta multiplier
-* one 4u finger at l=0.13u, a slice of the pair device
-xunit bot1 vgn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* k = 4
-xwide bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xset src vss vss rppd w=2u l=18.8u b=0
+* the unit is eight 4u fingers at l=0.13u, slices of the pair device, so the
+* pair's gm follows 1/R. near weak inversion the resistor sees only
+* n UT ln(k), about 70 mV at k = 8, and any offset between unit and wide
+* device moves the current by offset/70 mV: 32u and 256u hold that offset
+* near 2 mV a sigma (kit mismatch, 3.9 mV um)
+xunit bot1 vgn vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* k = 8
+xwide bot2 vgn src vss sg13_lv_nmos w=256u l=0.13u ng=64 as=49.84p ad=48.64p ps=288.92u pd=280.32u
+* sets the branch current, about 26 ua, for 8.0 mS in each pair device
+xset src vss vss rppd w=2u l=20u b=0
 * cascodes hold both drains at one level, so drain-induced barrier lowering cancels
 xcas1 vgn vcas bot1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xcas2 vgp vcas bot2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -17,13 +22,16 @@ xcasp vcas vgp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xcasn vcas vcas shift vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xshift shift vss vss rppd w=0.5u l=40u b=0
 
-* output, twice the reference
-xout iref vgp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* output, eight times the branch current, about 0.2 ma into the mirror
+xout iref vgp vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * start-up
-xsense sense vgn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* weak pull-up, about 1 ua
-xpull sense enb vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the sensor is a quarter of the unit, so once the loop runs it sinks about
+* 7 ua against the pull-up's fraction of a microampere and holds the
+* injector fully off; a partly-on injector adds a current that mismatch moves
+xsense sense vgn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* weak pull-up, a fraction of a microampere
+xpull sense enb vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xinject vgp sense vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-down

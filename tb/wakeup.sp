@@ -20,8 +20,9 @@ rtune tune vtune 1k
 xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u
 
-* seed, 100 uV differential on the code 7 tank
-iseed xdut.dn xdut.dp pulse(0 3.4u 10.05n 10p 10p 10p 1)
+* seed, 100 uV differential on the code 7 tank: 3.0 uA for 20 ps gives 99 uV
+* peak with enable held low (calibrated at tt by a run of this deck with en at 0)
+iseed xdut.dn xdut.dp pulse(0 3.0u 10.05n 10p 10p 10p 1)
 
 .options vntol=1n
 
