@@ -1,12 +1,14 @@
-tinstart band, codes 0 and 7 at mid fine voltage from a settled bias
+tinstart band, codes 0 and 7 at mid fine voltage after the bias has settled
 .include ../spice/tinstart.sp
 
 .param code=0
 vsupply vdd 0 {vdd}
 xdut vdd 0 en code2 code1 code0 vtune outp outn tinstart
 
-* enabled from the start
-ven enable 0 {vdd}
+* enabled at 1 ns
+* the operating point is taken in power-down, because one with the loop
+* already running does not converge
+ven enable 0 pwl(0 0 1n 0 1.1n {vdd})
 ren enable en 1k
 
 * code and mid fine voltage
@@ -24,7 +26,7 @@ xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u
 
 * start kick, about 10 mV differential
-iseed xdut.dn xdut.dp pulse(0 300u 0.2n 10p 10p 10p 1)
+iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 
 .control
 save v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.xcore.tail) v(xdut.xcore.vgp) v(vtune) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)

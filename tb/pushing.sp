@@ -5,8 +5,10 @@ tinstart frequency pushing, supply 1.14 and 1.26 V, fine voltage held at 0.6 V
 vsupply vdd 0 {supply}
 xdut vdd 0 en code2 code1 code0 vtune outp outn tinstart
 
-* enabled from the start
-ven enable 0 {supply}
+* enabled at 1 ns
+* the operating point is taken in power-down, because one with the loop
+* already running does not converge
+ven enable 0 pwl(0 0 1n 0 1.1n {supply})
 ren enable en 1k
 
 * code 3, fine voltage from its own reference
@@ -24,7 +26,7 @@ xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u
 
 * start kick, about 10 mV differential
-iseed xdut.dn xdut.dp pulse(0 300u 0.2n 10p 10p 10p 1)
+iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 
 .control
 save v(xdut.dp) v(xdut.dn)

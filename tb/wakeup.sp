@@ -21,10 +21,12 @@ xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u
 
 * seed, 100 uV differential on the code 7 tank: 3.0 uA for 20 ps gives 99 uV
-* peak with enable held low (calibrated at tt by a run of this deck with en at 0)
-iseed xdut.dn xdut.dp pulse(0 3.0u 10.05n 10p 10p 10p 1)
+* peak with enable held low (calibrated at tt by a run of this deck with en at 0);
+* the seed scales linearly, so 30u gives 1 mV and 0.3u gives 10 uV
+.param seed=3.0u vntol=1n
+iseed xdut.dn xdut.dp pulse(0 {seed} 10.05n 10p 10p 10p 1)
 
-.options vntol=1n
+.options vntol={vntol}
 
 .control
 save v(vdd) i(vsupply) v(xdut.dp) v(xdut.dn) v(outp) v(outn) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)

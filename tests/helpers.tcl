@@ -87,3 +87,26 @@ proc drop_points {source target} {
     puts -nonewline $channel [string range $data 0 [expr {$end + 1}]]
     close $channel
 }
+
+# run folder for a post script, holding each source file under the name the script reads
+proc stage {folder files} {
+    file delete -force $folder
+    file mkdir $folder
+    dict for {name source} $files {
+        file copy $source [file join $folder $name]
+    }
+    return $folder
+}
+
+# figures that are absent or off, checked against name, expected value and tolerance triples
+proc mismatches {figures expectations} {
+    set errors {}
+    foreach {name expected tolerance} $expectations {
+        if {![dict exists $figures $name]} {
+            lappend errors "$name absent"
+        } elseif {![within [list $expected $tolerance] [dict get $figures $name]]} {
+            lappend errors "$name = [dict get $figures $name], expected $expected"
+        }
+    }
+    return $errors
+}

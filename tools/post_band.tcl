@@ -8,10 +8,10 @@ proc main {} {
     foreach code {0 7} {
         set raw [rawfile::load [file join $folder band_code$code.raw]]
         lassign [tone::measure $raw v(xdut.dp) v(xdut.dn)] frequency amplitude
-        puts [format "freq_code%d_ghz = %.6g" $code [expr {1e-9 * $frequency}]]
-        puts [format "amp_code%d_mv = %.6g" $code [expr {1e3 * $amplitude}]]
+        tone::figure [format "freq_code%d_ghz = %.6g" $code [expr {1e-9 * $frequency}]]
+        tone::figure [format "amp_code%d_mv = %.6g" $code [expr {1e3 * $amplitude}]]
         set tail [expr {-[tone::mean $raw i(l.xdut.xtp.l1)] - [tone::mean $raw i(l.xdut.xtn.l1)]}]
-        puts [format "tail_code%d_ma = %.6g" $code [expr {1e3 * $tail}]]
+        tone::figure [format "tail_code%d_ma = %.6g" $code [expr {1e3 * $tail}]]
     }
 
     # device stress at code 0, the largest swing
@@ -23,9 +23,9 @@ proc main {} {
         vds_peak_v [list {drain gate tail} {expr {$drain - $tail}}]]
     dict for {name recipe} $stress {
         lassign $recipe arguments body
-        puts [format "%s = %.4g" $name [tone::peak $raw $arguments $body $pair]]
+        tone::figure [format "%s = %.4g" $name [tone::peak $raw $arguments $body $pair]]
     }
-    puts [format "varactor_vgb_peak_v = %.4g" [tone::peak $raw {gate tune} {expr {abs($gate - $tune)}} \
+    tone::figure [format "varactor_vgb_peak_v = %.4g" [tone::peak $raw {gate tune} {expr {abs($gate - $tune)}} \
         {v(xdut.xcore.vgp) v(vtune)}]]
 }
 
@@ -33,3 +33,4 @@ if {[catch main message]} {
     puts stderr "post_band: $message"
     exit 1
 }
+tone::report

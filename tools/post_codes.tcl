@@ -9,7 +9,7 @@ proc main {} {
     for {set code 0} {$code < 8} {incr code} {
         set raw [rawfile::load [file join $folder codes_$code.raw]]
         set frequency [lindex [tone::measure $raw v(xdut.dp) v(xdut.dn)] 0]
-        puts [format "freq_code%d_ghz = %.6g" $code [expr {1e-9 * $frequency}]]
+        tone::figure [format "freq_code%d_ghz = %.6g" $code [expr {1e-9 * $frequency}]]
         lappend frequencies $frequency
     }
 
@@ -17,11 +17,12 @@ proc main {} {
     set steps [lmap higher [lrange $frequencies 0 end-1] lower [lrange $frequencies 1 end] {
         expr {1e-6 * ($higher - $lower)}
     }]
-    puts [format "min_step_mhz = %.6g" [tcl::mathfunc::min {*}$steps]]
-    puts [format "max_step_mhz = %.6g" [tcl::mathfunc::max {*}$steps]]
+    tone::figure [format "min_step_mhz = %.6g" [tcl::mathfunc::min {*}$steps]]
+    tone::figure [format "max_step_mhz = %.6g" [tcl::mathfunc::max {*}$steps]]
 }
 
 if {[catch main message]} {
     puts stderr "post_codes: $message"
     exit 1
 }
+tone::report

@@ -1,4 +1,20 @@
-namespace eval tone {}
+namespace eval tone {
+    variable figures {}
+}
+
+# figures are held back until every measurement has passed, so a script that
+# fails part way prints none of them
+proc tone::figure {line} {
+    variable figures
+    lappend figures $line
+}
+
+proc tone::report {} {
+    variable figures
+    foreach line $figures {
+        puts $line
+    }
+}
 
 # frequency and amplitude of a settled oscillation over its last span
 proc tone::measure {raw positive negative {span 20e-9}} {
@@ -37,18 +53,28 @@ proc tone::peak {raw arguments body vectors {span 20e-9}} {
 }
 
 # mean of a vector over the last span
+# the interval that holds the window's start is cut there, by interpolation
 proc tone::mean {raw name {span 20e-9}} {
     set time [rawfile::real $raw time]
     set values [rawfile::real $raw $name]
-    set start [expr {[lindex $time end] - $span}]
+    set stop [lindex $time end]
+    set start [expr {$stop - $span}]
+    if {$start < [lindex $time 0]} {
+        error "span of $span s is longer than the run"
+    }
     set area 0.0
     foreach time0 [lrange $time 0 end-1] time1 [lrange $time 1 end] \
             value0 [lrange $values 0 end-1] value1 [lrange $values 1 end] {
-        if {$time0 >= $start} {
-            set area [expr {$area + ($time1 - $time0) * ($value0 + $value1) / 2.0}]
+        if {$time1 <= $start} {
+            continue
         }
+        if {$time0 < $start} {
+            set value0 [expr {$value0 + ($value1 - $value0) * ($start - $time0) / ($time1 - $time0)}]
+            set time0 $start
+        }
+        set area [expr {$area + ($time1 - $time0) * ($value0 + $value1) / 2.0}]
     }
-    return [expr {$area / ([lindex $time end] - $start)}]
+    return [expr {$area / $span}]
 }
 
 proc tone::run_folder {} {
