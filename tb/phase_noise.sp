@@ -9,7 +9,6 @@ tinstart phase noise at 1 MHz offset, a Leeson estimate from .noise and the tank
 .include ../spice/tinstart.sp
 
 vsupply vdd 0 {vdd}
-ven en 0 {vdd}
 
 * code 3, mid fine voltage, shared by both circuits
 vcode2 code2 0 0
@@ -18,17 +17,22 @@ vcode0 code0 0 {vdd}
 vtune vtune 0 {vdd/2}
 
 * the running oscillator, for the amplitude
+* it is enabled at 1 ns, so every operating point is taken with it in
+* power-down. with both circuits enabled the operating point does not converge.
+ven enable 0 pwl(0 0 1n 0 1.1n {vdd})
+ren enable en 1k
 xdut vdd 0 en code2 code1 code0 vtune outp outn tinstart
 xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u
-iseed xdut.dn xdut.dp pulse(0 300u 0.2n 10p 10p 10p 1)
+iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 
 * the open-loop copy, block for block as in the top, with its wire loads
+veno eno 0 {vdd}
 xtpo dpo gno vdd xfmr
 xtno dno gpo vdd xfmr
 xcoreo dpo dno vdd vdd vtailo enbo vtune code0 code1 code2 vdd 0 core
 xrefo vdd 0 enao enbo irefo bias_ref
-xmirroro vdd 0 en enao enbo irefo vtailo vbufo bias_mirror
+xmirroro vdd 0 eno enao enbo irefo vtailo vbufo bias_mirror
 xbuffero dpo dno vbufo outpo outno vdd 0 buffer
 xloadpo outpo 0 cap_cmim w=8.1u l=8.1u
 xloadno outno 0 cap_cmim w=8.1u l=8.1u
@@ -38,6 +42,11 @@ cwgpo gpo 0 15f
 cwgno gno 0 15f
 cwvtailo vtailo 0 25f
 cwvbufo vbufo 0 25f
+cwirefo irefo 0 10f
+cwenao enao 0 15f
+cwenbo enbo 0 20f
+cwoutpo outpo 0 15f
+cwoutno outno 0 15f
 * the gate windings end on copies of the pair devices and tail, which load
 * them as the pair does and send their own noise to ground, not to the tank
 xgatep vdd gpo taild 0 sg13_lv_nmos w=48u l=0.13u ng=12 as=10.3p ad=9.12p ps=61.16u pd=52.56u
@@ -49,53 +58,84 @@ iinj dno dpo dc 0 ac 1
 
 .control
 * tank impedance of the open-loop copy
+* a failed meas keeps the value it had, so every result starts negative and
+* is checked before use
 ac lin 2001 1.6g 3.4g
 let zmag = mag(v(dpo) - v(dno))
+let rp_ohm = -1
+let f0 = -1
+let flo = -1
+let fhi = -1
 meas ac rp_ohm max zmag
-meas ac f0 when zmag=rp_ohm
+meas ac f0 max_at zmag
 let half = rp_ohm / sqrt(2)
 meas ac flo when zmag=half rise=1
 meas ac fhi when zmag=half fall=1
-if flo = 0 or fhi = 0
+if rp_ohm < 0 or f0 < 0 or flo < 0 or fhi < 0
   echo "error: no resonance in the open-loop tank"
   quit 1
 end
 let ql = f0 / (fhi - flo)
+
+* output noise at resonance
+* the noise spectrum is in plot noise1, the integrated totals in noise2
 let fa = f0 * 0.999
 let fb = f0 * 1.001
-
-* output noise of the open-loop copy at its resonance
-noise v(dpo, dno) iinj lin 3 $&fa $&fb
-setplot noise1
-let sv = onoise_spectrum[1]^2
+let sv = -1
+noise v(dpo,dno) iinj lin 3 $&fa $&fb
 setplot ac1
+let sv = noise1.onoise_spectrum[1]^2
 let kt = 1.380649e-23 * (273.15 + $temp)
-let noise_factor = noise1.sv / (4 * kt * rp_ohm)
+let noise_factor = sv / (4 * kt * rp_ohm)
+if not (noise_factor >= 1)
+  echo "error: noise factor $&noise_factor, the noise analysis is not valid"
+  quit 1
+end
 
-* amplitude of the running oscillator, settled bias, 80 ns
-tran 5p 80n 0 5p
-let d = v(xdut.dp) - v(xdut.dn)
-meas tran dmax max d from=70n to=80n
-meas tran dmin min d from=70n to=80n
+* amplitude of the running oscillator
+* the bias settles within about 90 ns of the enable, checked by comparing the
+* swing in the last two 10 ns windows
+save v(xdut.dp) v(xdut.dn)
+tran 5p 100n 0 5p
 let tlast = time[length(time) - 1]
-if tlast < 79.9e-9
+if tlast < 99.9e-9
   echo "error: transient stopped at $&tlast s"
   quit 1
 end
-let amp = (dmax - dmin) / 2
-let psig = amp^2 / (2 * ac1.rp_ohm)
-let offset = 1e6
-let ratio = 2 * ac1.noise_factor * ac1.kt / psig * (ac1.f0 / (2 * ac1.ql * offset))^2
-let pn_1mhz_dbc = 10 * log10(ratio)
-let f0_ghz = ac1.f0 * 1e-9
-let amp_mv = amp * 1e3
+let d = v(xdut.dp) - v(xdut.dn)
+let swing = -1
+let swing_early = -1
+meas tran swing pp d from=90n to=100n
+meas tran swing_early pp d from=80n to=90n
+if swing < 0 or swing_early < 0
+  echo "error: no swing measured"
+  quit 1
+end
+let amp = swing / 2
+if amp < 0.1
+  echo "error: the oscillator did not start, amplitude $&amp V"
+  quit 1
+end
+if abs(swing - swing_early) > 0.02 * swing
+  echo "error: amplitude not settled, swing $&swing_early V then $&swing V"
+  quit 1
+end
+
+* leeson estimate
 let rp = ac1.rp_ohm
+let f0 = ac1.f0
 let ql = ac1.ql
-let nf = ac1.noise_factor
+let noise_factor = ac1.noise_factor
+let psig = amp^2 / (2 * rp)
+let offset = 1e6
+let ratio = 2 * noise_factor * ac1.kt / psig * (f0 / (2 * ql * offset))^2
+let pn_1mhz_dbc = 10 * log10(ratio)
+let f0_ghz = f0 * 1e-9
+let amp_mv = amp * 1e3
 echo "f0_ghz = $&f0_ghz"
 echo "ql = $&ql"
 echo "rp_ohm = $&rp"
-echo "noise_factor = $&nf"
+echo "noise_factor = $&noise_factor"
 echo "amp_mv = $&amp_mv"
 echo "pn_1mhz_dbc = $&pn_1mhz_dbc"
 .endc

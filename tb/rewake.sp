@@ -24,12 +24,12 @@ rtune tune vtune 1k
 xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u
 
-* seed, 100 uV differential at every rising edge
-iseed xdut.dn xdut.dp pwl(0 0 10.05n 0 10.06n 3.4u 10.08n 3.4u 10.09n 0
-+ 265.05n 0 265.06n 3.4u 265.08n 3.4u 265.09n 0
-+ 535.05n 0 535.06n 3.4u 535.08n 3.4u 535.09n 0
-+ 885.05n 0 885.06n 3.4u 885.08n 3.4u 885.09n 0
-+ 1137.05n 0 1137.06n 3.4u 1137.08n 3.4u 1137.09n 0)
+* seed, 100 uV differential at every rising edge, as in the wake-up bench
+iseed xdut.dn xdut.dp pwl(0 0 10.05n 0 10.06n 3.0u 10.08n 3.0u 10.09n 0
++ 265.05n 0 265.06n 3.0u 265.08n 3.0u 265.09n 0
++ 535.05n 0 535.06n 3.0u 535.08n 3.0u 535.09n 0
++ 885.05n 0 885.06n 3.0u 885.08n 3.0u 885.09n 0
++ 1137.05n 0 1137.06n 3.0u 1137.08n 3.0u 1137.09n 0)
 
 .options vntol=1n
 

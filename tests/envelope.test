@@ -209,13 +209,14 @@ test envelope-4.1 "post_wakeup figures" -body {
             amp_final_mv [expr {1e3 * $swing}] 5e-3 \
             out_amp_mv [expr {0.8e3 * $swing}] 5e-3 \
             freq_ghz 2.4 1e-3 \
-            seed_floor_uv [expr {1e6 * [logistic_floor 8e-9]}] 0.02] {
+            seed_floor_uv [expr {1e6 * [logistic_floor 8e-9]}] 0.02 \
+            freq_settle_ns 0.21 1.0] {
         if {![dict exists $figures $name] || ![within [list $expected $tolerance] [dict get $figures $name]]} {
             lappend errors "$name expected $expected"
         }
     }
     list $status [dict size $figures] $errors
-} -result {0 5 {}}
+} -result {0 6 {}}
 
 test envelope-4.2 "post_wakeup with an absent node" -body {
     post post_wakeup.tcl $run
@@ -280,4 +281,57 @@ test envelope-5.4 "post_rewake without cases" -body {
 } -result 1
 
 file delete -force $synthetic
+# frequency that settles as f + df exp(-(t - edge) / tau), 64 samples a cycle
+proc chirp {edge stop df tau} {
+    set step [expr {1 / ($::frequency * 64)}]
+    set time {}
+    set values {}
+    for {set index 0} {$index * $step <= $stop} {incr index} {
+        set moment [expr {$index * $step}]
+        set since [expr {max(0.0, $moment - $edge)}]
+        set phase [expr {$::frequency * $moment + $df * $tau * (1 - exp(-$since / $tau))}]
+        lappend time $moment
+        lappend values [expr {sin(2 * acos(-1) * $phase)}]
+    }
+    list $time $values
+}
+
+# a ten-cycle window reads the frequency at its centre, half a window W = 10 / f
+# before its end, and the final frequency is read over the last 50 ns, where
+# the chirp still has df exp(-(final - 25 ns - edge) / tau) left
+proc chirp_settle {df tau error final {edge 10e-9}} {
+    set window [expr {10 / $::frequency}]
+    set left [expr {$df * exp(-($final - 25e-9 - $edge) / $tau)}]
+    expr {$tau * log($df / ($error + $left)) + $window / 2}
+}
+
+lassign [chirp 10e-9 200e-9 20e6 30e-9] chirp_time chirp_values
+
+test envelope-6.1 "frequency settling of a chirp" -body {
+    envelope::frequency_settle $chirp_time $chirp_values 10e-9 200e-9 1e6
+} -match within -result [list [chirp_settle 20e6 30e-9 1e6 200e-9] 0.03]
+
+test envelope-6.2 "a later edge is told apart" -body {
+    set settle [envelope::frequency_settle $chirp_time $chirp_values 30e-9 200e-9 1e6]
+    within [list [chirp_settle 20e6 30e-9 1e6 200e-9] 0.03] $settle
+} -result 0
+
+test envelope-6.3 "twice the time constant is told apart" -body {
+    lassign [chirp 10e-9 300e-9 20e6 60e-9] time values
+    list [within [list [chirp_settle 20e6 30e-9 1e6 300e-9] 0.03] \
+        [envelope::frequency_settle $time $values 10e-9 300e-9 1e6]] \
+        [within [list [chirp_settle 20e6 60e-9 1e6 300e-9] 0.03] \
+        [envelope::frequency_settle $time $values 10e-9 300e-9 1e6]]
+} -result {0 1}
+
+test envelope-6.4 "steady oscillation settles at its first crossing" -body {
+    lassign [chirp 10e-9 200e-9 0 30e-9] time values
+    envelope::frequency_settle $time $values 10e-9 200e-9 1e6
+} -match within -result {0.21e-9 1.0}
+
+test envelope-6.5 "never settles" -body {
+    lassign [chirp 10e-9 200e-9 200e6 300e-9] time values
+    envelope::frequency_settle $time $values 10e-9 200e-9 1e6 10 20e-9
+} -returnCodes error -match glob -result {frequency never settles*}
+
 cleanupTests

@@ -167,3 +167,40 @@ proc envelope::frequency {time values start stop} {
     }
     return [expr {([llength $crossings] - 1) / ([lindex $crossings end] - [lindex $crossings 0])}]
 }
+
+# time from the edge until the frequency over every run of cycles stays within
+# error (Hz) of the frequency over the last span before the final time
+proc envelope::frequency_settle {time values edge final error {cycles 10} {span 50e-9}} {
+    if {$final > [lindex $time end] || $edge < [lindex $time 0]} {
+        error "edge $edge s to final $final s lies outside the data"
+    }
+    set target [envelope::frequency $time $values [expr {$final - $span}] $final]
+    set crossings {}
+    foreach time0 [lrange $time 0 end-1] time1 [lrange $time 1 end] \
+            value0 [lrange $values 0 end-1] value1 [lrange $values 1 end] {
+        if {$value0 < 0 && $value1 >= 0} {
+            set moment [expr {$time0 + ($time1 - $time0) * $value0 / ($value0 - $value1)}]
+            if {$moment >= $edge && $moment <= $final} {
+                lappend crossings $moment
+            }
+        }
+    }
+    set count [llength $crossings]
+    if {$count <= $cycles} {
+        error "fewer than [expr {$cycles + 1}] rising zero crossings between $edge s and $final s"
+    }
+
+    # no sooner than the first crossing, so a late start is never on frequency
+    set settled [lindex $crossings 0]
+    for {set index 0} {$index + $cycles < $count} {incr index} {
+        set stop [lindex $crossings $index+$cycles]
+        set frequency [expr {$cycles / ($stop - [lindex $crossings $index])}]
+        if {abs($frequency - $target) > $error} {
+            set settled $stop
+        }
+    }
+    if {$settled >= [lindex $crossings end]} {
+        error "frequency never settles within $error Hz of $target Hz before $final s"
+    }
+    return [expr {$settled - $edge}]
+}

@@ -45,7 +45,10 @@ proc main {arguments} {
     set freq_ghz [expr {1e-9 * [envelope::frequency $time $tank [expr {$final - 50e-9}] $final]}]
     set seed_floor_uv [expr {1e6 * [envelope::seed_floor $trace $edge $final]}]
 
-    foreach name {wakeup_ns amp_final_mv out_amp_mv freq_ghz seed_floor_uv} {
+    # on frequency: ten cycles at a time within 1 MHz of the final frequency
+    set freq_settle_ns [expr {1e9 * [envelope::frequency_settle $time $tank $edge $final 1e6]}]
+
+    foreach name {wakeup_ns amp_final_mv out_amp_mv freq_ghz seed_floor_uv freq_settle_ns} {
         puts [format "%s = %.6g" $name [set $name]]
     }
 }

@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each failure below was met in simulation. The run that showed it, its cause and the fix are given.
+
+Start-up injector left partly on
+--------------------------------
+
+The pair transconductance spread over the mismatch run was 10 % a sigma, and one of 30 samples read
+10.09 mS (``signoff sim signoff/tinstart.toml bias --corner tt_1p20V_27C``). The bias row needs
+6 to 10 mS in every sample.
+
+The cause was the start-up circuit of the beta multiplier. Its sensor device was too small against its
+pull-up, so the sensor node sat at 0.53 V in steady state and the injector kept sinking 8.9 uA from the
+pmos gate line. That current adds to the reference and moves with every threshold offset in the
+start-up path. Runs with mismatch switched off block by block showed the reference as the main source
+(9 % a sigma of tail current with it, 1.8 % without).
+
+Three changes were tried in turn, each with a full mismatch run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - larger mirror input device, unit device of the beta multiplier four times larger
+     - sigma still 9 %, typical gm 11 mS
+   * - 2
+     - beta multiplier ratio of 8, unit 32u and wide device 256u
+     - sigma 17 %, the injector still on
+   * - 3
+     - sensor a quarter of the unit device, pull-up weakened to a fraction of a microampere
+     - injector at 0.1 nA, sigma 4 %, typical gm 6.33 mS
+
+The set resistor was then lengthened from the value of attempt 3 to 19 um and 20 um to centre the
+typical value. With 20 um the run gives 7.95 mS typical and 7.29 to 8.75 mS over 30 samples
+(sigma 0.31 mS), and 6.35 mS at ss and 9.42 mS at ff.
+
+Full-on operating point does not converge
+-----------------------------------------
+
+The band bench with enable held high from the start spent more than 11 minutes in ngspice's
+transient operating point after gmin and source stepping failed, and was stopped. A point with the
+oscillator's loop closed and the reference's start-up active has no well-conditioned solution.
+The benches that start from a settled bias (band, codes, tune, pushing) now raise enable at 1 ns, so
+the operating point is the power-down one, and the kick is applied at 2 ns. The reference and tail
+settle within about 40 ns, well before the measurement window at the end of each run.
+
+Fine tuning turned over at fast corner
+--------------------------------------
+
+With the varactor gates held at vdd through a coupling capacitor of about 0.24 pF on 96 um
+varactors, the tune bench at ff, 1.32 V, 85 C gave a frequency that rose with vtune up to
+0.99 V and fell by 2.8 MHz (code 0) and 0.6 MHz (code 7) from there to 1.32 V. The fine range was
+79 MHz at code 0 and 49 MHz at code 7, against 80 MHz, and the peak varactor gate-bulk voltage was
+1.54 V against the 1.5 V oxide rule (``signoff sim signoff/tinstart.toml tune --corner ff_1p32V_85C``).
+
+The cause is the gate swing. At vtune = vdd the mean gate-bulk voltage is 0 and a gate swing of
+about 0.4 V reaches into inversion, where the capacitance rises again. At vtune 0 the same swing
+adds to 1.32 V of dc on the oxide. A level below vdd cannot help, because the vtune range itself
+follows vdd, so a fixed gate level at or below 1.08 V puts the minimum inside the range at 1.32 V.
+The fix keeps the gates at vdd and lowers the coupling ratio to 0.7 of the varactor's least
+capacitance, with a varactor four times larger to restore the range. The fixed capacitance was
+reduced to hold the band.
