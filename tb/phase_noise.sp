@@ -75,26 +75,33 @@ if rp_ohm < 0 or f0 < 0 or flo < 0 or fhi < 0
   echo "error: no resonance in the open-loop tank"
   quit 1
 end
+if flo >= f0 or fhi <= f0
+  echo "error: band edges $&flo and $&fhi do not enclose the peak at $&f0"
+  quit 1
+end
 let ql = f0 / (fhi - flo)
 
 * output noise at resonance
-* the noise spectrum is in plot noise1, the integrated totals in noise2
+* .noise runs only under the default sparse solver, it refuses klu. the
+* spectrum lands in plot noise1 and the integrated totals in noise2.
 let fa = f0 * 0.999
 let fb = f0 * 1.001
 let sv = -1
+let noise_factor = -1
 noise v(dpo,dno) iinj lin 3 $&fa $&fb
 setplot ac1
 let sv = noise1.onoise_spectrum[1]^2
 let kt = 1.380649e-23 * (273.15 + $temp)
 let noise_factor = sv / (4 * kt * rp_ohm)
 if not (noise_factor >= 1)
-  echo "error: noise factor $&noise_factor, the noise analysis is not valid"
+  echo "error: noise analysis failed or gave a noise factor below 1"
   quit 1
 end
 
 * amplitude of the running oscillator
-* the bias settles within about 90 ns of the enable, checked by comparing the
-* swing in the last two 10 ns windows
+* the save list is given only here because one in force during .noise leaves
+* that analysis nothing to write. the bias settles within about 90 ns of the
+* enable, which the two swing windows check.
 save v(xdut.dp) v(xdut.dn)
 tran 5p 100n 0 5p
 let tlast = time[length(time) - 1]
