@@ -64,3 +64,16 @@ follows vdd, so a fixed gate level at or below 1.08 V puts the minimum inside th
 The fix keeps the gates at vdd and lowers the coupling ratio to 0.7 of the varactor's least
 capacitance, with a varactor four times larger to restore the range. The fixed capacitance was
 reduced to hold the band.
+
+After the change the tune bench reads, over vtune 0 to vdd, a least step of 10.6 MHz and a least
+range of 111 MHz at tt, 8.1 MHz and 113 MHz at ss, and 4.5 MHz and 98 MHz at ff, with a peak
+gate-bulk voltage of 1.45 V at ff (``signoff sim signoff/tinstart.toml tune --corner NAME`` at
+each corner).
+
+Differential kick from the bank switches
+----------------------------------------
+
+The wake-up bench with no seed at all still started from a 0.7 uV differential step at the enable
+edge (``make review-seeds``). The bank switches had four fingers, so one end had three diffusion
+regions and the other two, and the unequal junctions turned the common-mode step of the drains
+into a differential one. The switches now have three fingers, with equal junctions at both ends.

@@ -8,9 +8,9 @@ xenan ena enx vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xenbp enb ena vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xenbn enb ena vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* input diode, four units of the tail device, a ratio of 7; the larger area
+* input diode, six units of the tail device, a ratio of 4.67; the large area
 * holds the mirror's share of the tail spread near 2 % a sigma
-xinput iref iref vss vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xinput iref iref vss vss sg13_lv_nmos w=12u l=0.26u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 xbias iref vbuf vss rppd w=0.5u l=38u b=0
 
 * tail filter

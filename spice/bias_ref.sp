@@ -9,8 +9,8 @@
 xunit bot1 vgn vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 * k = 8
 xwide bot2 vgn src vss sg13_lv_nmos w=256u l=0.13u ng=64 as=49.84p ad=48.64p ps=288.92u pd=280.32u
-* sets the branch current, about 26 ua, for 8.0 mS in each pair device
-xset src vss vss rppd w=2u l=20u b=0
+* sets the branch current, about 27 ua, for 8.0 mS in each pair device
+xset src vss vss rppd w=2u l=19.2u b=0
 * cascodes hold both drains at one level, so drain-induced barrier lowering cancels
 xcas1 vgn vcas bot1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xcas2 vgp vcas bot2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

@@ -1,9 +1,11 @@
 .subckt core dp dn gp gn vtail enb vtune code0 code1 code2 vdd vss
 
 * cross-coupled pair, gates on the gate windings
-* 48u/0.13u gives 8 mS at 0.7 mA, gm/id about 11
-xm1 dp gp tail vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.3p ad=9.12p ps=61.16u pd=52.56u
-xm2 dn gn tail vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.3p ad=9.12p ps=61.16u pd=52.56u
+* 96u/0.13u gives 8 mS at 0.55 mA, gm/id about 15; the wide device reaches
+* the bias gm at a lower tail current, which holds the swing at ff under the
+* 1.5 V oxide rule and still leaves 570 mV at ss, code 7
+xm1 dp gp tail vss sg13_lv_nmos w=96u l=0.13u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
+xm2 dn gn tail vss sg13_lv_nmos w=96u l=0.13u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
 
 * tail, 28 units of 2u/0.26u
 xm3 tail vtail vss vss sg13_lv_nmos w=56u l=0.26u ng=28 as=11.2p ad=10.6p ps=71.24u pd=66.64u
@@ -69,8 +71,8 @@ xb2r4 u2a4 code2b vss rppd w=0.5u l=80u b=0
 xb2q4 u2b4 code2b vss rppd w=0.5u l=80u b=0
 
 * fixed capacitance, split for symmetry
-xfix1 dp dn cap_cmim w=6u l=6u
-xfix2 dn dp cap_cmim w=6u l=6u
+xfix1 dp dn cap_cmim w=4.2u l=4.2u
+xfix2 dn dp cap_cmim w=4.2u l=4.2u
 
 * varactor
 * gates held at vdd through rppd, so gate-bulk runs from vdd down to 0 over the
