@@ -2,7 +2,7 @@ CONFIG = signoff/tinstart.toml
 TYPICAL = tt_1p20V_27C
 CORNERS = tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C
 
-.PHONY: test wakeup signoff review review-seeds review-vntol review-rewake clean
+.PHONY: test wakeup signoff results review review-seeds review-vntol review-rewake clean
 
 test:
 	tclsh tests/all.tcl
@@ -12,6 +12,10 @@ wakeup:
 
 signoff:
 	signoff run $(CONFIG)
+
+# tables for the README, from the folder of the last whole run
+results:
+	tclsh tools/results_table.tcl build/signoff/tinstart
 
 # design-review runs, too long for every landing
 review: review-seeds review-vntol review-rewake

@@ -77,3 +77,19 @@ The wake-up bench with no seed at all still started from a 0.7 uV differential s
 edge (``make review-seeds``). The bank switches had four fingers, so one end had three diffusion
 regions and the other two, and the unequal junctions turned the common-mode step of the drains
 into a differential one. The switches now have three fingers, with equal junctions at both ends.
+
+Pair oxide over 1.5 V at fast corner
+------------------------------------
+
+The band bench at ff, 1.32 V, 85 C, code 0 gave peak gate-source and gate-drain voltages of
+1.62 V and 1.60 V on the pair, against the 1.5 V oxide rule for sg13_lv devices, with a tail of
+2.0 mA and a swing of 1.73 V (``signoff sim signoff/tinstart.toml band --corner ff_1p32V_85C``).
+The swing is current-limited, so it follows the tail current, and the constant-gm reference sets
+the tail current from the pair's transconductance at start-up bias, which must stay within 6 to
+10 mS.
+
+The pair was made twice as wide (96 um), so that the same transconductance is reached at a lower
+current density, and the tail mirror ratio was lowered from 7 to 4.67. The set resistor was
+shortened from 20 um to 19.2 um to keep the transconductance at ss above 6 mS (6.32 mS). The wider
+pair adds drain capacitance, so the fixed capacitor was halved. The band bench then reads 1.31 V
+and 1.30 V at ff, with 1.51 mA of tail, and 573 mV of swing at ss, code 7.
