@@ -25,14 +25,17 @@ First review
      - Two-phase kick (replica pre-charge of vtail, then filter bypass). vntol of 1 nV in the
        wake-up deck. The bench prints the envelope minimum (``seed_floor_uv``). The bank
        switches have an odd finger count, so their junctions are equal at both ends.
-     - ``make review-seeds`` and ``make review-vntol`` at tt. See the results below the table.
+     - ``make review-seeds`` and ``make review-vntol`` at tt. Growth moves by about 1.5 ns a
+       decade of seed and the seedless run grows 9 ns later than the 100 uV one; the wake-up
+       figure is set by the end of the kick. See below the table.
    * - 2
      - The constant-gm tail current spreads by about 2.4 between ss and ff, so swing at ss and
        device voltages at ff bound it from both sides.
      - serious
      - Tail current and peak voltages printed at every corner by the band and wake-up benches.
        The pair's peak gate-source and gate-drain voltages and the varactor's gate-bulk voltage
-       are rows of the project's own (1.5 V).
+       are rows of the project's own (1.5 V). The first cut read 1.62 V gate-source at ff, so the
+       pair was widened to 96 um at a lower tail current (doc/failures.rst).
      - band and wakeup at every corner in ``signoff run``: ``tail_code0_ma``,
        ``tail_code7_ma``, ``tail_ma``, ``vgs_peak_v``, ``vgd_peak_v``, ``vds_peak_v``,
        ``varactor_vgb_peak_v``. Values in the README.
@@ -61,7 +64,7 @@ First review
        to vdd (second review, case 1). The coupling ratio keeps the gate swing small where the
        dc gate-bulk voltage is largest.
      - tune bench at every corner, ``varactor_vgb_peak_v`` over vtune 0 to vdd, held to 1.5 V by
-       the project's row ``varactor_oxide``. At ff, 1.32 V, 85 C it reads 1.453 V
+       the project's row ``varactor_oxide``. At ff, 1.32 V, 85 C it reads 1.42 V
        (``signoff sim signoff/tinstart.toml tune --corner ff_1p32V_85C``).
    * - 7
      - The whole CI run could pass 30 minutes.
@@ -85,40 +88,55 @@ pushing row is a stretch row and stays listed as unmet.
 Seed and solver tolerance (finding 1)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make review-seeds`` ran the wake-up bench at tt with seeds of 1 mV, 100 uV, 10 uV and none,
-before the bank switches were made symmetric.
+``make review-seeds`` ran the wake-up bench at tt with seeds of 1 mV, 100 uV, 10 uV and none, and
+``make review-vntol`` ran it with vntol of 1 uV in place of 1 nV. The growth time is the time from
+the edge until the differential envelope first passes 0.5 V, read from each run's raw file with
+the project's envelope procedures.
 
 .. list-table::
    :header-rows: 1
 
-   * - seed
+   * - run
      - seed_floor_uv
+     - growth to 0.5 V (ns)
      - wakeup_ns
      - freq_settle_ns
-   * - 1 mV
-     - 416
-     - 24.17
-     - 29.83
-   * - 100 uV
-     - 41.7
-     - 24.17
-     - 29.84
-   * - 10 uV
-     - 4.33
-     - 24.17
-     - 29.84
-   * - none
-     - 3.4e-5
-     - 24.15
-     - 29.75
+   * - seed 1 mV
+     - 446
+     - 7.00
+     - 23.10
+     - 33.06
+   * - seed 100 uV
+     - 44.6
+     - 8.36
+     - 23.10
+     - 33.08
+   * - seed 10 uV
+     - 4.46
+     - 9.95
+     - 23.10
+     - 33.10
+   * - no seed
+     - 2.6e-6
+     - 17.30
+     - 22.65
+     - 32.82
+   * - seed 100 uV, vntol 1 uV
+     - 44.6
+     - not read
+     - 23.10
+     - 33.08
 
-The core has gain within about 1 ns of the edge, so 42 % of the seed is left when growth starts.
-Growth itself moves by about 2 ns a decade of seed (the envelope reaches 1 V at 22 ns with 1 mV and
-at 25 ns with none). The wake-up figure does not move, because the envelope overshoots to about
-115 % of its final value while the kick holds the tail above its settled current, and the time at
-which it falls back within 10 % is set by the end of the kick. The seedless run started from a
-0.7 uV differential kick at the edge, which came from the unequal source and drain junctions of
-the bank switches. Those switches now have an odd finger count.
+The core has gain within about 2 ns of the edge, so 45 % of the seed is left when growth starts,
+and growth moves by about 1.5 ns a decade of seed. The seedless run starts from a few picovolts
+and grows clearly later. The wake-up figure hardly moves, because the envelope overshoots to about
+120 % of its final value while the kick holds the tail above its settled current, and the time at
+which it falls back within 10 % is set by the end of the kick. The seedless run overshoots less
+and settles 0.45 ns sooner. vntol of 1 uV against 1 nV moves the wake-up by less than 0.01 ns.
+
+Before the bank switches were given an odd finger count, the seedless run started from a 0.7 uV
+step at the edge, made by the unequal junctions at the two ends of each switch
+(doc/failures.rst).
 
 Second review
 -------------
@@ -144,7 +162,7 @@ shortest simulation that would show it.
        gates at vdd (see above). Failure noted in doc/failures.rst.
      - tune bench at every corner: vtune in five steps of vdd/4 at codes 0 and 7. Project rows
        ``fine_slope`` (every step rises by 1 MHz or more) and ``fine_range`` (80 MHz or more).
-       At ff it reads 4.5 MHz least step and 98 MHz range.
+       At ff it reads 8.8 MHz least step and 97 MHz range.
    * - 2
      - Wake-up judged on amplitude alone passes an output that is still off frequency.
      - serious
@@ -152,7 +170,7 @@ shortest simulation that would show it.
        generator and does not move at wake-up. Frequency settling is measured and held by the
        project's row ``on_frequency``.
      - wakeup bench prints ``freq_settle_ns``: time from the edge until every ten-cycle
-       frequency stays within 1 MHz of the frequency over 450 to 500 ns. 29.8 ns at tt. The
+       frequency stays within 1 MHz of the frequency over 450 to 500 ns. 33.1 ns at tt. The
        measurement is tested on a synthetic settling chirp.
    * - 3
      - Wire resistance between windings, bank and varactor is missing from a capacitance-only

@@ -65,7 +65,7 @@ The fix keeps the gates at vdd and lowers the coupling ratio to 0.7 of the varac
 capacitance, with a varactor four times larger to restore the range. The fixed capacitance was
 reduced to hold the band.
 
-After the change the tune bench reads, over vtune 0 to vdd, a least step of 10.6 MHz and a least
+After the change, and before the pair change below, the tune bench reads, over vtune 0 to vdd, a least step of 10.6 MHz and a least
 range of 111 MHz at tt, 8.1 MHz and 113 MHz at ss, and 4.5 MHz and 98 MHz at ff, with a peak
 gate-bulk voltage of 1.45 V at ff (``signoff sim signoff/tinstart.toml tune --corner NAME`` at
 each corner).
