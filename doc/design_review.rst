@@ -71,7 +71,9 @@ First review
      - moderate
      - Benches that start from a settled bias run 70 to 100 ns each. Run times are taken from
        the CI log.
-     - Times of each run in the README, from the log of ``.ci/run``.
+     - The first whole ``.ci/run`` took 29 minutes, 1750 s of it in the spec group. Its log gives
+       only the group's total, so the time of each run was read from the file times of its
+       folder. rewake at ff was the longest (1491 s) and sets the total. Times in the README.
 
 Gate level of the varactor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -32,7 +32,68 @@ capacitor code and a fine tuning voltage, and runs from 1.08 to 1.32 V over -40 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `signoff run signoff/tinstart.toml`, whole, as called by
+`.ci/run` on a clean clone on 2026-12-25, the first whole run of the current circuit, on the schematic with estimated wire loads (no layout is
+drawn yet). The tables were written by `make results` (tools/results_table.tcl) from that run's
+folder. "not run" marks a corner at which the row's bench does not run; the rows of the project's
+own (rewake to pair_oxide_gd) follow the specification's.
+
+| row | limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | source |
+|---|---|---|---|---|---|
+| wakeup | at most 200 ns | 23.1 | 43.55 | 13.43 | schematic |
+| band_high | at least 2.52 GHz | 2.692 | 2.733 | 2.668 | schematic |
+| band_low | at most 2.36 GHz | 2.241 | 2.208 | 2.256 | schematic |
+| swing_code0 | at least 400 mV | 1102 | 867.4 | 1280 | schematic |
+| swing_code7 | at least 400 mV | 930.4 | 573.2 | 1188 | schematic |
+| sleep | at most 2 uA | 0.02208 | 0.0003608 | 1.187 | schematic |
+| power | at most 8 mW, at tt_1p20V_27C only | 3.05 | 1.713 | 4.658 | schematic |
+| bias | at least 6.0 mS, at most 10.0 mS | 7.923 | 6.321 | 9.447 | schematic |
+| bias_mismatch | at least 6.0 mS, at most 10.0 mS, at tt_1p20V_27C only | 7.321 to 8.651 (30 samples) | not run | not run | schematic |
+| model | at most 15 % | not run | not run | not run | not built |
+| function | at least 300 mV | 694.4 | 406.4 | 903.5 | schematic |
+| function_codes | at least 5 MHz, at tt_1p20V_27C only | 52.58 | not run | not run | schematic |
+| startup_enable | at least 1 uA | 214.8 | 145.7 | 287 | schematic |
+| startup_ramp | at least 1 uA | 214.8 | 145.7 | 287 | schematic |
+| tank_q_drain | at least 9.8, at most 10.2, at tt_1p20V_27C only | 10 | not run | not run | schematic |
+| tank_q_gate | at least 9.8, at most 10.2, at tt_1p20V_27C only | 10 | not run | not run | schematic |
+| tank_srf_drain | at least 8 GHz, at tt_1p20V_27C only | 9.757 | not run | not run | schematic |
+| tank_srf_gate | at least 8 GHz, at tt_1p20V_27C only | 9.772 | not run | not run | schematic |
+| phase_noise | at most -108 dBc/Hz (stretch) | -116.6 | -115.3 | -116.8 | schematic |
+| pushing | at most 40 MHz/V, at tt_1p20V_27C only (stretch) | 217.5 | not run | not run | schematic |
+| rewake | at most 200 ns | 23.61 | 46.36 | 13.43 | schematic |
+| on_frequency | at most 200 ns | 33.08 | 34.07 | 24.27 | schematic |
+| fine_range | at least 80 MHz | 113.9 | 122.6 | 97.38 | schematic |
+| fine_slope | at least 1 MHz | 10.71 | 8.745 | 8.789 | schematic |
+| varactor_oxide | at most 1.5 V | 1.298 | 1.171 | 1.421 | schematic |
+| pair_oxide_gs | at most 1.5 V | 1.075 | 0.8096 | 1.305 | schematic |
+| pair_oxide_gd | at most 1.5 V | 1.066 | 0.8013 | 1.296 | schematic |
+
+Further figures of the same run, printed by the benches for the design review:
+
+| figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C |
+|---|---|---|---|
+| wakeup.tail_ma | 1.096 | 0.6798 | 1.506 |
+| wakeup.amp_final_mv | 924.6 | 563.2 | 1184 |
+| wakeup.freq_ghz | 2.242 | 2.208 | 2.256 |
+| wakeup.seed_floor_uv | 44.6 | 20.45 | 70.05 |
+| band.tail_code0_ma | 1.089 | 0.7063 | 1.507 |
+| band.tail_code7_ma | 1.106 | 0.6908 | 1.517 |
+| band.vds_peak_v | 1.111 | 0.8899 | 1.287 |
+| band.varactor_vgb_peak_v | 0.78 | 0.7086 | 0.8303 |
+| tune.range_code0_mhz | 180.3 | 199.8 | 153.4 |
+| tune.range_code7_mhz | 113.9 | 122.6 | 97.38 |
+| codes.max_step_mhz | 78.34 | not run | not run |
+| phase_noise.ql | 6.95 | 8.017 | 6.019 |
+| phase_noise.noise_factor | 4.106 | 3.893 | 4.19 |
+| phase_noise.amp_mv | 1041 | 698.2 | 1307 |
+
+The spec group of that run took 1750 s on 8 cores, and the whole of `.ci/run` 29 minutes. The
+longest runs, from the file times in the run's folders, were rewake at ff (1491 s), rewake at tt
+(891 s), tune at ff (863 s), tune at tt (744 s), codes (700 s) and wakeup at ff (597 s). Every other
+run took under 8 minutes, and the 30 mismatch samples of the bias bench 25 s together.
+
+Unmet and unbuilt items are listed in signoff/pending. Of the figures above, only the stretch
+figure of pushing is unmet.
 
 ## Ports
 
