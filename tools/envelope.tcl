@@ -147,11 +147,8 @@ proc envelope::seed_floor {trace edge final} {
     return [tcl::mathfunc::min {*}$values]
 }
 
-# from rising zero crossings within the window
-proc envelope::frequency {time values start stop} {
-    if {$stop > [lindex $time end] || $start < [lindex $time 0]} {
-        error "window $start to $stop s lies outside the data"
-    }
+# rising zero crossings within the window, interpolated
+proc envelope::crossings {time values start stop} {
     set crossings {}
     foreach time0 [lrange $time 0 end-1] time1 [lrange $time 1 end] \
             value0 [lrange $values 0 end-1] value1 [lrange $values 1 end] {
@@ -162,6 +159,15 @@ proc envelope::frequency {time values start stop} {
             }
         }
     }
+    return $crossings
+}
+
+# from rising zero crossings within the window
+proc envelope::frequency {time values start stop} {
+    if {$stop > [lindex $time end] || $start < [lindex $time 0]} {
+        error "window $start to $stop s lies outside the data"
+    }
+    set crossings [envelope::crossings $time $values $start $stop]
     if {[llength $crossings] < 2} {
         error "fewer than two rising zero crossings between $start s and $stop s"
     }
@@ -175,16 +181,7 @@ proc envelope::frequency_settle {time values edge final error {cycles 10} {span 
         error "edge $edge s to final $final s lies outside the data"
     }
     set target [envelope::frequency $time $values [expr {$final - $span}] $final]
-    set crossings {}
-    foreach time0 [lrange $time 0 end-1] time1 [lrange $time 1 end] \
-            value0 [lrange $values 0 end-1] value1 [lrange $values 1 end] {
-        if {$value0 < 0 && $value1 >= 0} {
-            set moment [expr {$time0 + ($time1 - $time0) * $value0 / ($value0 - $value1)}]
-            if {$moment >= $edge && $moment <= $final} {
-                lappend crossings $moment
-            }
-        }
-    }
+    set crossings [envelope::crossings $time $values $edge $final]
     set count [llength $crossings]
     if {$count <= $cycles} {
         error "fewer than [expr {$cycles + 1}] rising zero crossings between $edge s and $final s"

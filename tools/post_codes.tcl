@@ -14,9 +14,7 @@ proc main {} {
     }
 
     # a step that raises the frequency counts as negative
-    set steps [lmap higher [lrange $frequencies 0 end-1] lower [lrange $frequencies 1 end] {
-        expr {1e-6 * ($higher - $lower)}
-    }]
+    set steps [lmap step [tone::steps $frequencies] {expr {-$step}}]
     tone::figure [format "min_step_mhz = %.6g" [tcl::mathfunc::min {*}$steps]]
     tone::figure [format "max_step_mhz = %.6g" [tcl::mathfunc::max {*}$steps]]
 }

@@ -23,9 +23,7 @@ proc main {} {
         }
 
         # a step that lowers the frequency counts as negative
-        set steps [lmap lower [lrange $frequencies 0 end-1] higher [lrange $frequencies 1 end] {
-            expr {1e-6 * ($higher - $lower)}
-        }]
+        set steps [tone::steps $frequencies]
         set range [expr {1e-6 * ([lindex $frequencies end] - [lindex $frequencies 0])}]
         tone::figure [format "range_code%d_mhz = %.6g" $code $range]
         tone::figure [format "min_rise_code%d_mhz = %.6g" $code [tcl::mathfunc::min {*}$steps]]

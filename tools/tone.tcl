@@ -77,6 +77,13 @@ proc tone::mean {raw name {span 20e-9}} {
     return [expr {$area / $span}]
 }
 
+# successive differences of a frequency list, in MHz, later minus earlier
+proc tone::steps {frequencies} {
+    lmap earlier [lrange $frequencies 0 end-1] later [lrange $frequencies 1 end] {
+        expr {1e-6 * ($later - $earlier)}
+    }
+}
+
 proc tone::run_folder {} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
