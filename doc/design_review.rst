@@ -38,14 +38,17 @@ First review
        pair was widened to 96 um at a lower tail current (doc/failures.rst).
      - band and wakeup at every corner in ``signoff run``: ``tail_code0_ma``,
        ``tail_code7_ma``, ``tail_ma``, ``vgs_peak_v``, ``vgd_peak_v``, ``vds_peak_v``,
-       ``varactor_vgb_peak_v``. Values in the README.
+       ``varactor_vgb_peak_v``. In the first whole run the tail is 0.68, 1.10 and 1.51 mA at ss,
+       tt and ff, the swing at ss, code 7 is 573 mV, and the peak gate-source voltage at ff,
+       code 0 is 1.31 V with 1.29 V drain-source. Values in the README.
    * - 3
      - A short power-down leaves the kick one-shot unarmed, so the tail charges at the filter's
        time constant.
      - serious
      - The delay nodes are cleared by enb within 2 ns of en falling.
      - rewake bench at every corner in ``signoff run``, held to 200 ns by the project's row
-       ``rewake``.
+       ``rewake``. The worst of the four cases reads 23.6 ns at tt, 46.4 ns at ss and 13.4 ns at
+       ff in the first whole run.
    * - 4
      - The envelope model has no power-down state.
      - serious
