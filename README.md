@@ -92,7 +92,10 @@ longest runs, from the file times in the run's folders, were rewake at ff (1491 
 (891 s), tune at ff (863 s), tune at tt (744 s), codes (700 s) and wakeup at ff (597 s). Every other
 run took under 8 minutes, and the 30 mismatch samples of the bias bench 25 s together.
 
-Unmet and unbuilt items are listed in signoff/pending. Of the figures above, only the stretch
+A second whole run of `.ci/run`, after the fault patch had been renewed and two measurement
+procedures shared, gave every figure equal (values.csv of the two runs compared), took 28 minutes,
+and ended in SIGNOFF OPEN with only the model row open. Unmet and unbuilt items are listed in
+signoff/pending. Of the figures above, only the stretch
 figure of pushing is unmet.
 
 ## Ports
