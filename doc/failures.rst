@@ -93,3 +93,13 @@ current density, and the tail mirror ratio was lowered from 7 to 4.67. The set r
 shortened from 20 um to 19.2 um to keep the transconductance at ss above 6 mS (6.32 mS). The wider
 pair adds drain capacitance, so the fixed capacitor was halved. The band bench then reads 1.31 V
 and 1.30 V at ff, with 1.51 mA of tail, and 573 mV of swing at ss, code 7.
+
+Stale device copy in the phase-noise bench
+------------------------------------------
+
+The open-loop copy in the phase-noise bench loads its gate windings with copies of the pair
+devices, and those copies kept the first-cut width of 48 um after the pair was widened to 96 um.
+Both whole runs of ``.ci/run`` measured phase noise with that mismatch (-116.6 dBc/Hz at tt). The
+copies now have the pair's size, with a comment that ties them to core.sp, and the bench reads
+-116.9, -115.6 and -117.2 dBc/Hz at tt, ss and ff
+(``signoff sim signoff/tinstart.toml phase_noise --corner NAME``).

@@ -48,9 +48,10 @@ cwenbo enbo 0 20f
 cwoutpo outpo 0 15f
 cwoutno outno 0 15f
 * the gate windings end on copies of the pair devices and tail, which load
-* them as the pair does and send their own noise to ground, not to the tank
-xgatep vdd gpo taild 0 sg13_lv_nmos w=48u l=0.13u ng=12 as=10.3p ad=9.12p ps=61.16u pd=52.56u
-xgaten vdd gno taild 0 sg13_lv_nmos w=48u l=0.13u ng=12 as=10.3p ad=9.12p ps=61.16u pd=52.56u
+* them as the pair does and send their own noise to ground, not to the tank;
+* their sizes must follow xm1, xm2 and xm3 in core.sp
+xgatep vdd gpo taild 0 sg13_lv_nmos w=96u l=0.13u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
+xgaten vdd gno taild 0 sg13_lv_nmos w=96u l=0.13u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
 xtaild taild vtailo 0 0 sg13_lv_nmos w=56u l=0.26u ng=28 as=11.2p ad=10.6p ps=71.24u pd=66.64u
 
 * differential test current into the open-loop tank

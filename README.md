@@ -58,7 +58,7 @@ own (rewake to pair_oxide_gd) follow the specification's.
 | tank_q_gate | at least 9.8, at most 10.2, at tt_1p20V_27C only | 10 | not run | not run | schematic |
 | tank_srf_drain | at least 8 GHz, at tt_1p20V_27C only | 9.757 | not run | not run | schematic |
 | tank_srf_gate | at least 8 GHz, at tt_1p20V_27C only | 9.772 | not run | not run | schematic |
-| phase_noise | at most -108 dBc/Hz (stretch) | -116.6 | -115.3 | -116.8 | schematic |
+| phase_noise | at most -108 dBc/Hz (stretch) | -116.9 | -115.6 | -117.2 | schematic (see below) |
 | pushing | at most 40 MHz/V, at tt_1p20V_27C only (stretch) | 217.5 | not run | not run | schematic |
 | rewake | at most 200 ns | 23.61 | 46.36 | 13.43 | schematic |
 | on_frequency | at most 200 ns | 33.08 | 34.07 | 24.27 | schematic |
@@ -83,14 +83,20 @@ Further figures of the same run, printed by the benches for the design review:
 | tune.range_code0_mhz | 180.3 | 199.8 | 153.4 |
 | tune.range_code7_mhz | 113.9 | 122.6 | 97.38 |
 | codes.max_step_mhz | 78.34 | not run | not run |
-| phase_noise.ql | 6.95 | 8.017 | 6.019 |
-| phase_noise.noise_factor | 4.106 | 3.893 | 4.19 |
+| phase_noise.ql | 7.273 | 8.398 | 6.307 |
+| phase_noise.noise_factor | 4.171 | 3.962 | 4.25 |
 | phase_noise.amp_mv | 1041 | 698.2 | 1307 |
 
 The spec group of that run took 1750 s on 8 cores, and the whole of `.ci/run` 29 minutes. The
 longest runs, from the file times in the run's folders, were rewake at ff (1491 s), rewake at tt
 (891 s), tune at ff (863 s), tune at tt (744 s), codes (700 s) and wakeup at ff (597 s). Every other
 run took under 8 minutes, and the 30 mismatch samples of the bias bench 25 s together.
+
+The phase-noise figures are the exception. After both whole runs, the open-loop copy in
+tb/phase_noise.sp was found to load its gate windings with devices of the pair's first-cut width
+(48 um instead of 96 um). They were corrected, and the phase-noise figures above come from
+`signoff sim signoff/tinstart.toml phase_noise --corner NAME` at each corner after that fix (the
+whole runs had read -116.6, -115.3 and -116.8 dBc/Hz).
 
 A second whole run of `.ci/run`, after the fault patch had been renewed and two measurement
 procedures shared, gave every figure equal (values.csv of the two runs compared), took 28 minutes,
