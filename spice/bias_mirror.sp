@@ -1,4 +1,4 @@
-.subckt bias_mirror vdd vss en ena enb iref vtail vbuf
+.subckt bias_mirror vdd vss en ena enb sleep awake iref vtail vbuf
 
 * enable buffer
 xinp enx en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -8,13 +8,13 @@ xenan ena enx vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xenbp enb ena vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xenbn enb ena vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* input diode, six units of the tail device, a ratio of 4.67; the large area
-* holds the mirror's share of the tail spread near 2 % a sigma
-xinput iref iref vss vss sg13_lv_nmos w=12u l=0.26u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* input diode, three fingers of the tail device's sixteen
+xinput iref iref vss vss sg13_lv_nmos w=12u l=2u ng=3 as=3.04p ad=1.52p ps=16.76u pd=8.76u
 xbias iref vbuf vss rppd w=0.5u l=38u b=0
 
 * tail filter
-xfilter iref vtail vss rppd w=0.5u l=96u b=0
+* about 16k against the 3 pF of tail gate and hold capacitor, a 50 ns settling
+xfilter iref vtail vss rppd w=0.5u l=30u b=0
 xhold vtail vss cap_cmim w=26u l=26u
 
 * filter bypass during the kick
@@ -24,13 +24,13 @@ xbypp iref kickb vtail vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=1
 * replica, a quarter of the tail device
 xfeed feed early_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrfeed feed vtail vss rppd w=2u l=14u b=0
-xreplica vtail vtail rsrc vss sg13_lv_nmos w=14u l=0.26u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
+xreplica vtail vtail rsrc vss sg13_lv_nmos w=14u l=2u ng=4 as=3.04p ad=2.66p ps=17.52u pd=15.14u
 xrfoot rsrc early vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * kick one-shot
 xrdelay ena delay vss rppd w=0.5u l=91u b=0
 xcdelay delay vss cap_cmim w=36.5u l=36.5u
-xclear delay enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xclear delay enb vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.92p ad=2.92p ps=17.08u pd=17.08u
 xdly1p delay_b delay vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdly1n delay_b delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdly2p delay_bb delay_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -47,7 +47,7 @@ xkickn kick kickb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * replica phase one-shot
 xrearly ena edelay vss rppd w=0.5u l=60u b=0
 xcearly edelay vss cap_cmim w=20u l=20u
-xeclear edelay enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xeclear edelay enb vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.46p ad=1.46p ps=9.28u pd=9.28u
 xedly1p edelay_b edelay vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xedly1n edelay_b edelay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xedly2p edelay_bb edelay_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -61,8 +61,24 @@ xerlnb erl_mid elate vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 xearlyp early early_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xearlyn early early_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* power-down
-xofft vtail enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoffi iref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoffb vbuf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* power-down, asserted about 1.5 ns after en falls
+* a shorter en pulse clears the one-shots above through enb but never reaches
+* vtail, so the oscillation runs on and the next rising edge restarts the kick.
+* release follows enb at once through the nand, so wake-up is not delayed
+xsdr enb sdly vss rppd w=0.5u l=19u b=0
+xsdc sdly vss cap_cmim w=11.5u l=11.5u
+xsdclr sdly ena vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsdbp sdly_b sdly vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsdbn sdly_b sdly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsdcp sdly_bb sdly_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsdcn sdly_bb sdly_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsdp1 awake enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsdp2 awake sdly_bb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsdn1 awake enb sd_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsdn2 sd_mid sdly_bb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xslp sleep awake vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsln sleep awake vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xofft vtail sleep vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoffi iref sleep vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoffb vbuf sleep vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends

@@ -3,14 +3,39 @@
 * beta multiplier
 * the unit is eight 4u fingers at l=0.13u, slices of the pair device, so the
 * pair's gm follows 1/R. near weak inversion the resistor sees only
-* n UT ln(k), about 70 mV at k = 8, and any offset between unit and wide
-* device moves the current by offset/70 mV: 32u and 256u hold that offset
-* near 2 mV a sigma (kit mismatch, 3.9 mV um)
-xunit bot1 vgn vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* n UT ln(k), about 55 mV at -40 C with k = 8, and any offset between unit
+* and wide device moves the current by offset/55 mV
+* the kit draws a length error once per instance, which at l=0.13u moves the
+* threshold by millivolts, so both devices are split into instances as they
+* are drawn and the errors average
+xunit_1 bot1 vgn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=0.91p ad=0.76p ps=5.46u pd=4.38u
+xunit_2 bot1 vgn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=0.91p ad=0.76p ps=5.46u pd=4.38u
+xunit_3 bot1 vgn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=0.91p ad=0.76p ps=5.46u pd=4.38u
+xunit_4 bot1 vgn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=0.91p ad=0.76p ps=5.46u pd=4.38u
+xunit_5 bot1 vgn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=0.91p ad=0.76p ps=5.46u pd=4.38u
+xunit_6 bot1 vgn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=0.91p ad=0.76p ps=5.46u pd=4.38u
+xunit_7 bot1 vgn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=0.91p ad=0.76p ps=5.46u pd=4.38u
+xunit_8 bot1 vgn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=0.91p ad=0.76p ps=5.46u pd=4.38u
 * k = 8
-xwide bot2 vgn src vss sg13_lv_nmos w=256u l=0.13u ng=64 as=49.84p ad=48.64p ps=288.92u pd=280.32u
-* sets the branch current, about 27 ua, for 8.0 mS in each pair device
-xset src vss vss rppd w=2u l=19.2u b=0
+xwide_1 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_2 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_3 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_4 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_5 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_6 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_7 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_8 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_9 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_10 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_11 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_12 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_13 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_14 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_15 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+xwide_16 bot2 vgn src vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.12p ad=3.04p ps=18.06u pd=17.52u
+* sets the branch current, about 27 ua at tt, which centres the pair's gm
+* between 6 and 10 mS over corners and mismatch
+xset src vss vss rppd w=2u l=18.9u b=0
 * cascodes hold both drains at one level, so drain-induced barrier lowering cancels
 xcas1 vgn vcas bot1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xcas2 vgp vcas bot2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

@@ -1,17 +1,39 @@
-.subckt core dp dn gp gn vtail enb vtune code0 code1 code2 vdd vss
+.subckt core dp dn gp gn vtail sleep vtune code0 code1 code2 vdd vss
 
 * cross-coupled pair, gates on the gate windings
-* 96u/0.13u gives 8 mS at 0.55 mA, gm/id about 15; the wide device reaches
-* the bias gm at a lower tail current, which holds the swing at ff under the
-* 1.5 V oxide rule and still leaves 570 mV at ss, code 7
-xm1 dp gp tail vss sg13_lv_nmos w=96u l=0.13u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
-xm2 dn gn tail vss sg13_lv_nmos w=96u l=0.13u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
+* 72u/0.13u reaches the bias gm at about 0.55 mA a device at tt, so the
+* current-limited swing holds 400 mV at ss, code 7, while the varactor's
+* gate-bulk voltage stays under 1.5 V at ff, code 0
+* written finger by finger, as the extraction gives them, because the rf
+* model card puts gate and bulk resistance on each instance. four fingers of
+* 18u a side interleave about a common centroid and cost about 5 % of the
+* tank resistance
+xm1_1 dp gp tail vss sg13_lv_nmos w=18u l=0.13u ng=1 rfmode=1 as=3.42p ad=3.42p ps=18.38u pd=18.38u
+xm1_2 dp gp tail vss sg13_lv_nmos w=18u l=0.13u ng=1 rfmode=1 as=3.42p ad=3.42p ps=18.38u pd=18.38u
+xm1_3 dp gp tail vss sg13_lv_nmos w=18u l=0.13u ng=1 rfmode=1 as=3.42p ad=3.42p ps=18.38u pd=18.38u
+xm1_4 dp gp tail vss sg13_lv_nmos w=18u l=0.13u ng=1 rfmode=1 as=3.42p ad=3.42p ps=18.38u pd=18.38u
+xm2_1 dn gn tail vss sg13_lv_nmos w=18u l=0.13u ng=1 rfmode=1 as=3.42p ad=3.42p ps=18.38u pd=18.38u
+xm2_2 dn gn tail vss sg13_lv_nmos w=18u l=0.13u ng=1 rfmode=1 as=3.42p ad=3.42p ps=18.38u pd=18.38u
+xm2_3 dn gn tail vss sg13_lv_nmos w=18u l=0.13u ng=1 rfmode=1 as=3.42p ad=3.42p ps=18.38u pd=18.38u
+xm2_4 dn gn tail vss sg13_lv_nmos w=18u l=0.13u ng=1 rfmode=1 as=3.42p ad=3.42p ps=18.38u pd=18.38u
 
-* tail, 28 units of 2u/0.26u
-xm3 tail vtail vss vss sg13_lv_nmos w=56u l=0.26u ng=28 as=11.2p ad=10.6p ps=71.24u pd=66.64u
+* tail, 16 fingers of 4u/2u, the mirror input's finger
+* the long channel holds its current within a few percent while its drain
+* follows vdd minus the pair's vgs, and the overdrive of about 0.2 V keeps
+* threshold mismatch against the mirror input small
+xm3 tail vtail vss vss sg13_lv_nmos w=64u l=2u ng=16 as=13p ad=12.2p ps=77.1u pd=69.1u
 
 * power-down pull-down
-xm4 vtail enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm4 vtail sleep vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* off-state bias of the bank nodes
+* the open switches' nodes sit at 0.4 vdd, so the tank swing on them keeps
+* gate-drain under 1.5 V at ff, code 0, and their junctions stay reverse
+* biased. the divider is cut in power-down, which leaves sleep current as it was
+xmidp midtop sleep vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmidr1 midtop vmid vss rppd w=0.5u l=57u b=0
+xmidr2 vmid vss vss rppd w=0.5u l=38u b=0
+xmidc vmid vss cap_cmim w=26u l=26u
 
 * code drivers
 xd0n code0b code0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -27,48 +49,59 @@ xd2p code2b code2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 xe2n sw2 code2b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xe2p sw2 code2b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* bank bias lines, vss when a bit is on, vmid through a pass gate when off
+xo0n bias0 sw0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xo0t bias0 code0b vmid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xo0u bias0 sw0 vmid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xo1n bias1 sw1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xo1t bias1 code1b vmid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xo1u bias1 sw1 vmid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xo2n bias2 sw2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xo2t bias2 code2b vmid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xo2u bias2 sw2 vmid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * bank units, one per bit weight
-* a unit is a capacitor per side with the switch between them; the open
-* switch's nodes sit at vdd through 40k to keep its junctions reverse biased
-* the switch has an odd finger count, so its two ends carry equal junctions
-* and a common-mode step gives no differential kick
-xb0a1 dp u0a1 cap_cmim w=6.5u l=6.5u
-xb0s1 u0a1 sw0 u0b1 vss sg13_lv_nmos w=9u l=0.13u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
-xb0b1 dn u0b1 cap_cmim w=6.5u l=6.5u
-xb0r1 u0a1 code0b vss rppd w=0.5u l=80u b=0
-xb0q1 u0b1 code0b vss rppd w=0.5u l=80u b=0
+* a unit is a capacitor per side with the switch between them, and its nodes
+* take their dc level from the bias line through 40k
+* the switch is a single finger, so its two ends carry equal junctions and
+* a common-mode step gives no differential kick
+xb0a1 dp u0a1 cap_cmim w=7.1u l=7.1u
+xb0s1 u0a1 sw0 u0b1 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xb0b1 dn u0b1 cap_cmim w=7.1u l=7.1u
+xb0r1 u0a1 bias0 vss rppd w=0.5u l=80u b=0
+xb0q1 u0b1 bias0 vss rppd w=0.5u l=80u b=0
 
-xb1a1 dp u1a1 cap_cmim w=6.5u l=6.5u
-xb1s1 u1a1 sw1 u1b1 vss sg13_lv_nmos w=9u l=0.13u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
-xb1b1 dn u1b1 cap_cmim w=6.5u l=6.5u
-xb1r1 u1a1 code1b vss rppd w=0.5u l=80u b=0
-xb1q1 u1b1 code1b vss rppd w=0.5u l=80u b=0
-xb1a2 dp u1a2 cap_cmim w=6.5u l=6.5u
-xb1s2 u1a2 sw1 u1b2 vss sg13_lv_nmos w=9u l=0.13u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
-xb1b2 dn u1b2 cap_cmim w=6.5u l=6.5u
-xb1r2 u1a2 code1b vss rppd w=0.5u l=80u b=0
-xb1q2 u1b2 code1b vss rppd w=0.5u l=80u b=0
+xb1a1 dp u1a1 cap_cmim w=7.1u l=7.1u
+xb1s1 u1a1 sw1 u1b1 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xb1b1 dn u1b1 cap_cmim w=7.1u l=7.1u
+xb1r1 u1a1 bias1 vss rppd w=0.5u l=80u b=0
+xb1q1 u1b1 bias1 vss rppd w=0.5u l=80u b=0
+xb1a2 dp u1a2 cap_cmim w=7.1u l=7.1u
+xb1s2 u1a2 sw1 u1b2 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xb1b2 dn u1b2 cap_cmim w=7.1u l=7.1u
+xb1r2 u1a2 bias1 vss rppd w=0.5u l=80u b=0
+xb1q2 u1b2 bias1 vss rppd w=0.5u l=80u b=0
 
-xb2a1 dp u2a1 cap_cmim w=6.5u l=6.5u
-xb2s1 u2a1 sw2 u2b1 vss sg13_lv_nmos w=9u l=0.13u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
-xb2b1 dn u2b1 cap_cmim w=6.5u l=6.5u
-xb2r1 u2a1 code2b vss rppd w=0.5u l=80u b=0
-xb2q1 u2b1 code2b vss rppd w=0.5u l=80u b=0
-xb2a2 dp u2a2 cap_cmim w=6.5u l=6.5u
-xb2s2 u2a2 sw2 u2b2 vss sg13_lv_nmos w=9u l=0.13u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
-xb2b2 dn u2b2 cap_cmim w=6.5u l=6.5u
-xb2r2 u2a2 code2b vss rppd w=0.5u l=80u b=0
-xb2q2 u2b2 code2b vss rppd w=0.5u l=80u b=0
-xb2a3 dp u2a3 cap_cmim w=6.5u l=6.5u
-xb2s3 u2a3 sw2 u2b3 vss sg13_lv_nmos w=9u l=0.13u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
-xb2b3 dn u2b3 cap_cmim w=6.5u l=6.5u
-xb2r3 u2a3 code2b vss rppd w=0.5u l=80u b=0
-xb2q3 u2b3 code2b vss rppd w=0.5u l=80u b=0
-xb2a4 dp u2a4 cap_cmim w=6.5u l=6.5u
-xb2s4 u2a4 sw2 u2b4 vss sg13_lv_nmos w=9u l=0.13u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
-xb2b4 dn u2b4 cap_cmim w=6.5u l=6.5u
-xb2r4 u2a4 code2b vss rppd w=0.5u l=80u b=0
-xb2q4 u2b4 code2b vss rppd w=0.5u l=80u b=0
+xb2a1 dp u2a1 cap_cmim w=7.1u l=7.1u
+xb2s1 u2a1 sw2 u2b1 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xb2b1 dn u2b1 cap_cmim w=7.1u l=7.1u
+xb2r1 u2a1 bias2 vss rppd w=0.5u l=80u b=0
+xb2q1 u2b1 bias2 vss rppd w=0.5u l=80u b=0
+xb2a2 dp u2a2 cap_cmim w=7.1u l=7.1u
+xb2s2 u2a2 sw2 u2b2 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xb2b2 dn u2b2 cap_cmim w=7.1u l=7.1u
+xb2r2 u2a2 bias2 vss rppd w=0.5u l=80u b=0
+xb2q2 u2b2 bias2 vss rppd w=0.5u l=80u b=0
+xb2a3 dp u2a3 cap_cmim w=7.1u l=7.1u
+xb2s3 u2a3 sw2 u2b3 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xb2b3 dn u2b3 cap_cmim w=7.1u l=7.1u
+xb2r3 u2a3 bias2 vss rppd w=0.5u l=80u b=0
+xb2q3 u2b3 bias2 vss rppd w=0.5u l=80u b=0
+xb2a4 dp u2a4 cap_cmim w=7.1u l=7.1u
+xb2s4 u2a4 sw2 u2b4 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xb2b4 dn u2b4 cap_cmim w=7.1u l=7.1u
+xb2r4 u2a4 bias2 vss rppd w=0.5u l=80u b=0
+xb2q4 u2b4 bias2 vss rppd w=0.5u l=80u b=0
 
 * fixed capacitance, split for symmetry
 xfix1 dp dn cap_cmim w=4.2u l=4.2u
@@ -77,15 +110,37 @@ xfix2 dn dp cap_cmim w=4.2u l=4.2u
 * varactor
 * gates held at vdd through rppd, so gate-bulk runs from vdd down to 0 over the
 * vtune range and stays on the accumulation side of the capacitance minimum
-* the coupling capacitor is 0.7 of the varactor's least capacitance, which
-* keeps the gate swing near 0.2 of the drain swing at vtune 0, so gate-bulk
-* stays under 1.5 V at ff, and near 0.4 at vtune = vdd, where a larger swing
-* reaches into inversion and turns the tuning slope over
-xv1 vtune vgp vtune vtune sg13_lv_pmos w=400u l=0.5u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
-xv2 vtune vgn vtune vtune sg13_lv_pmos w=400u l=0.5u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
-xv1c dp vgp cap_cmim w=18.8u l=18.8u
-xv2c dn vgn cap_cmim w=18.8u l=18.8u
-xv1r vgp vdd vss rppd w=0.5u l=80u b=0
-xv2r vgn vdd vss rppd w=0.5u l=80u b=0
+* the rf model puts about 600 ohm of bulk resistance on every instance, and
+* the accumulation charge comes through the well, so the fingers are written
+* one by one (with well ties between them in the layout): 0.5u fingers of
+* 20u give a finger Q of 4 to 24 at 2.4 GHz
+* the coupling capacitor keeps the gate swing near a third of the drain swing
+* at vtune 0, where gate-bulk is largest, and gives a fine range of 80 MHz
+* or more at ff, code 7
+xv1_1 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv1_2 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv1_3 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv1_4 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv1_5 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv1_6 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv1_7 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv1_8 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv1_9 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv1_10 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv2_1 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv2_2 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv2_3 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv2_4 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv2_5 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv2_6 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv2_7 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv2_8 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv2_9 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv2_10 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xv1c dp vgp cap_cmim w=20.5u l=20.5u
+xv2c dn vgn cap_cmim w=20.5u l=20.5u
+* 5k sets a gate time constant near 10 ns, so a vtune step settles fast
+xv1r vgp vdd vss rppd w=0.5u l=9.5u b=0
+xv2r vgn vdd vss rppd w=0.5u l=9.5u b=0
 
 .ends core

@@ -6,9 +6,9 @@
 xtp dp gn vdd xfmr
 xtn dn gp vdd xfmr
 
-xcore dp dn gp gn vtail enb vtune code0 code1 code2 vdd vss core
-xref vdd vss ena enb iref bias_ref
-xmirror vdd vss en ena enb iref vtail vbuf bias_mirror
+xcore dp dn gp gn vtail sleep vtune code0 code1 code2 vdd vss core
+xref vdd vss awake sleep iref bias_ref
+xmirror vdd vss en ena enb sleep awake iref vtail vbuf bias_mirror
 xbuffer dp dn vbuf outp outn vdd vss buffer
 
 * core wire loads
@@ -23,7 +23,9 @@ cwvtail vtail vss 25f
 cwvbuf vbuf vss 25f
 cwiref iref vss 10f
 cwena ena vss 15f
-cwenb enb vss 20f
+cwenb enb vss 10f
+cwsleep sleep vss 20f
+cwawake awake vss 10f
 
 * buffer wire loads
 cwoutp outp vss 15f

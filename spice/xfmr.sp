@@ -41,8 +41,11 @@ k2 l2 le2 0.497
 k0 l1 l2 0.517
 
 * interwinding coupling branch
+* l0 is a tenth of the T2 value. with 0.64 nH the branch rang at 47 GHz and
+* held the simulator's step near 1 ps; with 64 pH the port Q and
+* self-resonance move by under 0.1 %
 c0 d coupling_cap 18.14f
-l0 coupling_cap coupling_ind 0.6396n
+l0 coupling_cap coupling_ind 64p
 r0 coupling_ind g 12.52
 
 .ends

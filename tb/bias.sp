@@ -2,13 +2,14 @@ tinstart pair transconductance at start-up bias
 
 vsupply vdd 0 {vdd}
 
-* enabled from the start
-ven enable 0 {vdd}
+* enabled at 1 ns, so the operating point is taken in power-down; one with
+* the reference running converges only through the transient fallback
+ven enable 0 pwl(0 0 1n 0 1.1n {vdd})
 ren enable en 1k
 
-xref vdd 0 ena enb iref bias_ref
-xmirror vdd 0 en ena enb iref vtail vbuf bias_mirror
-xcore dp dn gp gn vtail enb vtune code0 code1 code2 vdd 0 core
+xref vdd 0 awake sleep iref bias_ref
+xmirror vdd 0 en ena enb sleep awake iref vtail vbuf bias_mirror
+xcore dp dn gp gn vtail sleep vtune code0 code1 code2 vdd 0 core
 
 * tank at dc, drain currents read by the drain sources
 vdrainp vdd dp 0
@@ -26,11 +27,8 @@ rcode0 high code0 1k
 vtune tune 0 {vdd/2}
 rtune tune vtune 1k
 
-* buffer sinks as the load on vbuf
-xsinkp sinkp vbuf 0 0 sg13_lv_nmos w=32u l=0.26u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-xsinkn sinkn vbuf 0 0 sg13_lv_nmos w=32u l=0.26u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-vsinkp vdd sinkp 0
-vsinkn vdd sinkn 0
+* buffer, as the load on vbuf
+xbuffer vdd vdd vbuf outp outn vdd 0 buffer
 
 .control
 save i(vdrainp) i(vdrainn)

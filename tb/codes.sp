@@ -1,20 +1,19 @@
-tinstart coarse codes 0 to 7 at mid fine voltage after the bias has settled
+tinstart coarse codes 0 to 7 at mid fine voltage, in one run
 .include ../spice/tinstart.sp
 
-.param code=0
 vsupply vdd 0 {vdd}
 xdut vdd 0 en code2 code1 code0 vtune outp outn tinstart
 
-* enabled at 1 ns
-* the operating point is taken in power-down, because one with the loop
-* already running does not converge
-ven enable 0 pwl(0 0 1n 0 1.1n {vdd})
+* enabled from the start, so the operating point holds the settled bias and
+* the oscillation grows from the kick at 2 ns without waiting for it
+ven enable 0 {vdd}
 ren enable en 1k
 
-* code and mid fine voltage
-vcode2 bit2 0 {vdd*floor(code/4)}
-vcode1 bit1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode0 bit0 0 {vdd*(code-2*floor(code/2))}
+* code 0 until 30 ns, then one code every 25 ns, bit 0 first
+vcode0 bit0 0 pwl(0 0 30n 0 30.1n {vdd} 55n {vdd} 55.1n 0 80n 0 80.1n {vdd}
++ 105n {vdd} 105.1n 0 130n 0 130.1n {vdd} 155n {vdd} 155.1n 0 180n 0 180.1n {vdd})
+vcode1 bit1 0 pwl(0 0 55n 0 55.1n {vdd} 105n {vdd} 105.1n 0 155n 0 155.1n {vdd})
+vcode2 bit2 0 pwl(0 0 105n 0 105.1n {vdd})
 rcode2 bit2 code2 1k
 rcode1 bit1 code1 1k
 rcode0 bit0 code0 1k
@@ -30,12 +29,8 @@ iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 
 .control
 save v(xdut.dp) v(xdut.dn)
-foreach code 0 1 2 3 4 5 6 7
-  alterparam code = $code
-  reset
-  tran 5p 80n 0 5p
-  write codes_{$code}.raw v(xdut.dp) v(xdut.dn)
-end
+tran 5p 205n 0 5p
+write codes.raw v(xdut.dp) v(xdut.dn)
 .endc
 
 .end

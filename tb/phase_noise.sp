@@ -10,16 +10,19 @@ tinstart phase noise at 1 MHz offset, a Leeson estimate from .noise and the tank
 
 vsupply vdd 0 {vdd}
 
+* .noise runs only under the sparse solver, so this deck sets it back from
+* the klu solver of the other benches
+.options sparse
+
 * code 3, mid fine voltage, shared by both circuits
 vcode2 code2 0 0
 vcode1 code1 0 {vdd}
 vcode0 code0 0 {vdd}
 vtune vtune 0 {vdd/2}
 
-* the running oscillator, for the amplitude
-* it is enabled at 1 ns, so every operating point is taken with it in
-* power-down. with both circuits enabled the operating point does not converge.
-ven enable 0 pwl(0 0 1n 0 1.1n {vdd})
+* the running oscillator, for the amplitude, enabled from the start like
+* the open-loop copy, so the operating point holds the settled bias
+ven enable 0 {vdd}
 ren enable en 1k
 xdut vdd 0 en code2 code1 code0 vtune outp outn tinstart
 xloadp outp 0 cap_cmim w=8.1u l=8.1u
@@ -27,12 +30,17 @@ xloadn outn 0 cap_cmim w=8.1u l=8.1u
 iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 
 * the open-loop copy, block for block as in the top, with its wire loads
+* its pair gates sit at vdd, so the pair loads the tank and adds its drain
+* noise but gives no negative resistance. a second core with its drains at
+* vdd ends the gate windings on a pair of the same size and bias, which loads
+* them as the real pair does and sends its noise to ground, not to the tank
 veno eno 0 {vdd}
 xtpo dpo gno vdd xfmr
 xtno dno gpo vdd xfmr
-xcoreo dpo dno vdd vdd vtailo enbo vtune code0 code1 code2 vdd 0 core
-xrefo vdd 0 enao enbo irefo bias_ref
-xmirroro vdd 0 eno enao enbo irefo vtailo vbufo bias_mirror
+xcoreo dpo dno vdd vdd vtailo sleepo vtune code0 code1 code2 vdd 0 core
+xcoreg vdd vdd gpo gno vtailo sleepo vtune code0 code1 code2 vdd 0 core
+xrefo vdd 0 awakeo sleepo irefo bias_ref
+xmirroro vdd 0 eno enao enbo sleepo awakeo irefo vtailo vbufo bias_mirror
 xbuffero dpo dno vbufo outpo outno vdd 0 buffer
 xloadpo outpo 0 cap_cmim w=8.1u l=8.1u
 xloadno outno 0 cap_cmim w=8.1u l=8.1u
@@ -44,15 +52,11 @@ cwvtailo vtailo 0 25f
 cwvbufo vbufo 0 25f
 cwirefo irefo 0 10f
 cwenao enao 0 15f
-cwenbo enbo 0 20f
+cwenbo enbo 0 10f
+cwsleepo sleepo 0 20f
+cwawakeo awakeo 0 10f
 cwoutpo outpo 0 15f
 cwoutno outno 0 15f
-* the gate windings end on copies of the pair devices and tail, which load
-* them as the pair does and send their own noise to ground, not to the tank;
-* their sizes must follow xm1, xm2 and xm3 in core.sp
-xgatep vdd gpo taild 0 sg13_lv_nmos w=96u l=0.13u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
-xgaten vdd gno taild 0 sg13_lv_nmos w=96u l=0.13u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
-xtaild taild vtailo 0 0 sg13_lv_nmos w=56u l=0.26u ng=28 as=11.2p ad=10.6p ps=71.24u pd=66.64u
 
 * differential test current into the open-loop tank
 iinj dno dpo dc 0 ac 1
@@ -101,20 +105,20 @@ end
 
 * amplitude of the running oscillator
 * the save list is given only here because one in force during .noise leaves
-* that analysis nothing to write. the bias settles within about 90 ns of the
-* enable, which the two swing windows check.
+* that analysis nothing to write. the oscillation grows from the kick within
+* about 10 ns, which the two swing windows check
 save v(xdut.dp) v(xdut.dn)
-tran 5p 100n 0 5p
+tran 5p 40n 0 5p
 let tlast = time[length(time) - 1]
-if tlast < 99.9e-9
+if tlast < 39.9e-9
   echo "error: transient stopped at $&tlast s"
   quit 1
 end
 let d = v(xdut.dp) - v(xdut.dn)
 let swing = -1
 let swing_early = -1
-meas tran swing pp d from=90n to=100n
-meas tran swing_early pp d from=80n to=90n
+meas tran swing pp d from=30n to=40n
+meas tran swing_early pp d from=20n to=30n
 if swing < 0 or swing_early < 0
   echo "error: no swing measured"
   quit 1

@@ -5,10 +5,9 @@ tinstart frequency pushing, supply 1.14 and 1.26 V, fine voltage held at 0.6 V
 vsupply vdd 0 {supply}
 xdut vdd 0 en code2 code1 code0 vtune outp outn tinstart
 
-* enabled at 1 ns
-* the operating point is taken in power-down, because one with the loop
-* already running does not converge
-ven enable 0 pwl(0 0 1n 0 1.1n {supply})
+* enabled from the start, so the operating point holds the settled bias and
+* the oscillation grows from the kick at 2 ns without waiting for it
+ven enable 0 {supply}
 ren enable en 1k
 
 * code 3, fine voltage from its own reference
@@ -30,11 +29,11 @@ iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 
 .control
 save v(xdut.dp) v(xdut.dn)
-tran 5p 80n 0 5p
+tran 5p 40n 0 5p
 write pushing_low.raw v(xdut.dp) v(xdut.dn)
 alterparam supply=1.26
 reset
-tran 5p 80n 0 5p
+tran 5p 40n 0 5p
 write pushing_high.raw v(xdut.dp) v(xdut.dn)
 .endc
 

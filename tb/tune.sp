@@ -1,24 +1,26 @@
-tinstart fine tuning, vtune swept at codes 0 and 7 after the bias has settled
+tinstart fine tuning, vtune stepped at codes 0 and 7 in one run
 .include ../spice/tinstart.sp
 
-.param code=0 tune=0
 vsupply vdd 0 {vdd}
 xdut vdd 0 en code2 code1 code0 vtune outp outn tinstart
 
-* enabled at 1 ns
-* the operating point is taken in power-down, because one with the loop
-* already running does not converge
-ven enable 0 pwl(0 0 1n 0 1.1n {vdd})
+* enabled from the start, so the operating point holds the settled bias and
+* the oscillation grows from the kick at 2 ns without waiting for it
+ven enable 0 {vdd}
 ren enable en 1k
 
-* code and fine voltage
-vcode2 bit2 0 {vdd*floor(code/4)}
-vcode1 bit1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode0 bit0 0 {vdd*(code-2*floor(code/2))}
-rcode2 bit2 code2 1k
-rcode1 bit1 code1 1k
-rcode0 bit0 code0 1k
-vtune fine 0 {vdd*tune}
+* code 0 up to 210 ns, then code 7
+vcode code 0 pwl(0 0 210n 0 210.1n {vdd})
+rcode2 code code2 1k
+rcode1 code code1 1k
+rcode0 code code0 1k
+
+* vtune in steps of vdd/4, 30 ns each, with one step of vdd/8 at 90 ns that
+* is given 60 ns to settle; down again at code 7
+vtune fine 0 pwl(0 0 30n 0 30.1n {vdd/4} 60n {vdd/4} 60.1n {vdd/2}
++ 90n {vdd/2} 90.1n {vdd*5/8} 150n {vdd*5/8} 150.1n {vdd*3/4} 180n {vdd*3/4} 180.1n {vdd}
++ 245n {vdd} 245.1n {vdd*3/4} 275n {vdd*3/4} 275.1n {vdd/2} 305n {vdd/2} 305.1n {vdd/4}
++ 335n {vdd/4} 335.1n 0)
 rtune fine vtune 1k
 
 * mixer load
@@ -30,16 +32,8 @@ iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 
 .control
 save v(xdut.dp) v(xdut.dn) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(vtune)
-foreach code 0 7
-  foreach step 0 1 2 3 4
-    let fraction = $step/4
-    alterparam code = $code
-    alterparam tune = $&fraction
-    reset
-    tran 5p 70n 0 5p
-    write tune_{$code}_{$step}.raw v(xdut.dp) v(xdut.dn) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(vtune)
-  end
-end
+tran 5p 365n 0 5p
+write tune.raw v(xdut.dp) v(xdut.dn) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(vtune)
 .endc
 
 .end

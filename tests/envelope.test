@@ -250,35 +250,56 @@ set envelope [list [list moment [list pieces $pieces]] {
     return $sum
 }]
 lassign [oscillation $envelope 870e-9] rewake_time rewake_values
-write_raw [file join $run rewake.raw] binary {time v(dp) v(dn)} [list $rewake_time {*}[pair $rewake_values 1]]
+
+# enable rises at each onset and falls 1 ns after each stop, with 0.1 ns edges
+set rewake_enable [lmap moment $rewake_time {
+    set level 0.0
+    foreach {name onset stop growth} $rewakes {
+        set up [expr {min(1.0, max(0.0, ($moment - $onset + 0.05e-9) / 0.1e-9))}]
+        set down [expr {min(1.0, max(0.0, ($stop + 1e-9 - $moment) / 0.1e-9))}]
+        set level [expr {max($level, 1.2 * min($up, $down))}]
+    }
+    set level
+}]
+write_raw [file join $run rewake.raw] binary {time v(dp) v(dn) v(enable)} \
+    [list $rewake_time {*}[pair $rewake_values 1] $rewake_enable]
 copy_head [file join $run rewake.raw] [file join $broken rewake.raw] 0.5
-set arguments [concat {*}[lmap {name onset stop growth} $rewakes {list $name $onset $stop}]]
 
 test envelope-5.1 "post_rewake figures and the worst" -body {
-    lassign [post post_rewake.tcl $run {*}$arguments] status output
+    lassign [post post_rewake.tcl $run] status output
     set figures [figures $output]
     set errors {}
+    set count 0
     foreach {name onset stop growth} $rewakes {
         set expected [expr {1e9 * [logistic_wakeup $onset $growth $stop]}]
-        if {![within [list $expected 0.02] [dict get $figures rewake_${name}_ns]]} {
+        set figure rewake_[incr count]_ns
+        if {![dict exists $figures $figure] || ![within [list $expected 0.02] [dict get $figures $figure]]} {
             lappend errors "$name expected $expected"
         }
     }
     list $status [lsort [dict keys $figures]] $errors \
-        [expr {[dict get $figures rewake_ns] == [dict get $figures rewake_middle_ns]}]
-} -result {0 {rewake_long_ns rewake_middle_ns rewake_ns rewake_short_ns} {} 1}
+        [expr {[dict get $figures rewake_ns] == [dict get $figures rewake_2_ns]}]
+} -result {0 {rewake_1_ns rewake_2_ns rewake_3_ns rewake_ns} {} 1}
 
 test envelope-5.2 "post_rewake on a file cut in half" -body {
-    post post_rewake.tcl $broken {*}$arguments
+    post post_rewake.tcl $broken
 } -match glob -result {1 {post_rewake: *truncated*}}
 
 test envelope-5.3 "post_rewake on an empty folder" -body {
-    lindex [post post_rewake.tcl $empty {*}$arguments] 0
+    lindex [post post_rewake.tcl $empty] 0
 } -result 1
 
-test envelope-5.4 "post_rewake without cases" -body {
-    lindex [post post_rewake.tcl $run] 0
-} -result 1
+test envelope-5.4 "post_rewake with an enable that never switches" -body {
+    set flat [file join $synthetic flat]
+    file mkdir $flat
+    write_raw [file join $flat rewake.raw] binary {time v(dp) v(dn) v(enable)} \
+        [list $rewake_time {*}[pair $rewake_values 1] [lmap moment $rewake_time {expr {1.2}}]]
+    post post_rewake.tcl $flat
+} -match glob -result {1 {post_rewake: the enable trace does not switch*}}
+
+test envelope-5.5 "post_rewake without an enable trace" -body {
+    post post_rewake.tcl $run -enable v(missing)
+} -match glob -result {1 {post_rewake: *no vector "v(missing)"*}}
 
 file delete -force $synthetic
 # frequency that settles as f + df exp(-(t - edge) / tau), 64 samples a cycle

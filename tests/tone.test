@@ -4,7 +4,7 @@ source [file join $tools envelope.tcl]
 source [file join $tools tone.tcl]
 
 set folder [scratch]
-foreach deck {sines.sp coarse_grid.sp tone_ladder.sp fine_tune.sp band_edges.sp} {
+foreach deck {sines.sp coarse_grid.sp tone_ladder.sp code_ladder.sp fine_tune.sp band_edges.sp core_swing.sp} {
     simulate $deck $folder
 }
 file mkdir $synthetic [file join $synthetic empty]
@@ -91,6 +91,20 @@ test tone-2.6 "mean of a constant on a coarse grid" -body {
     tone::mean $coarse v(mid)
 } -match within -result {0.6 1e-6}
 
+# a window that starts and ends between the 1 ns samples, early in the run
+test tone-2.8 "mean of a ramp over a window that ends before the run" -body {
+    tone::mean $coarse v(ramp) 10e-9 30.5e-9
+} -match within -result {0.51 1e-3}
+
+# the peak is the last sample before 30.5 ns, which lies within a 1 ns step
+test tone-2.9 "peak over a window that ends before the run" -body {
+    tone::peak $coarse level {expr {$level}} v(ramp) 10e-9 30.5e-9
+} -match within -result {0.6 2e-2}
+
+test tone-2.10 "window that ends after the run" -body {
+    tone::mean $coarse v(ramp) 10e-9 61e-9
+} -returnCodes error -match glob -result {window end * lies after the end of the run*}
+
 test tone-2.7 "mean over a span longer than the run" -body {
     tone::mean $coarse v(mid) 80e-9
 } -returnCodes error -match glob -result {span of * is longer than the run}
@@ -103,12 +117,10 @@ set sweeps {
     rise {2800 2720 2650 2600 2630 2570 2480 2440}
 }
 
+# the code ladder deck writes one run a sweep, in the order above
 proc code_sweep {name} {
-    set files {}
-    foreach mhz [dict get $::sweeps $name] code {0 1 2 3 4 5 6 7} {
-        dict set files codes_$code.raw [file join $::folder tone_$mhz.raw]
-    }
-    stage [file join $::synthetic codes_$name] $files
+    set index [lsearch [dict keys $::sweeps] $name]
+    stage [file join $::synthetic codes_$name] [dict create codes.raw [file join $::folder codes_$index.raw]]
 }
 
 proc code_figures {name least largest} {
@@ -142,19 +154,11 @@ test tone-3.4 "post_codes, a code that raises the frequency gives a negative ste
 
 test tone-3.5 "post_codes on an empty folder" -body {
     post post_codes.tcl [file join $synthetic empty]
-} -match glob -result {1 {*post_codes: couldn't open "*codes_0.raw"*}}
+} -match glob -result {1 {*post_codes: couldn't open "*codes.raw"*}}
 
-test tone-3.6 "post_codes without code 5" -body {
-    post post_codes.tcl [damaged [file join $synthetic codes_middle] codes_5.raw missing]
-} -match glob -result {1 {*post_codes: couldn't open "*codes_5.raw"*}}
-
-test tone-3.7 "post_codes with code 0 cut in half" -body {
-    post post_codes.tcl [damaged [file join $synthetic codes_middle] codes_0.raw half]
-} -match glob -result {1 {*post_codes: *codes_0.raw: truncated*}}
-
-test tone-3.8 "post_codes with code 7 cut in half" -body {
-    post post_codes.tcl [damaged [file join $synthetic codes_middle] codes_7.raw half]
-} -match glob -result {1 {*post_codes: *codes_7.raw: truncated*}}
+test tone-3.6 "post_codes with the run cut in half" -body {
+    post post_codes.tcl [damaged [file join $synthetic codes_middle] codes.raw half]
+} -match glob -result {1 {*post_codes: *codes.raw: truncated*}}
 
 # supply 1.14 and 1.26 V
 proc pushing_run {name low high} {
@@ -197,7 +201,8 @@ test tone-4.7 "post_pushing with the high supply cut in half" -body {
     post post_pushing.tcl [damaged $pushing pushing_high.raw half]
 } -match glob -result {1 {*post_pushing: *pushing_high.raw: truncated*}}
 
-# frequencies in MHz rise with vtune in shrinking steps
+# frequencies in MHz rise with vtune in shrinking steps; the tune deck holds
+# both codes in one run
 proc tune_frequency {code step} {
     if {$code == 0} {
         expr {2300 + 40 * $step - 4 * $step * $step}
@@ -206,21 +211,12 @@ proc tune_frequency {code step} {
     }
 }
 
-proc tune_run {name {swaps {}}} {
-    set files {}
-    foreach code {0 7} {
-        for {set step 0} {$step <= 4} {incr step} {
-            set file tune_${code}_$step.raw
-            set source [expr {[dict exists $swaps $file] ? [dict get $swaps $file] : $file}]
-            dict set files $file [file join $::folder $source]
-        }
-    }
-    stage [file join $::synthetic tune_$name] $files
-}
-set tune [tune_run normal]
+set tune [stage [file join $synthetic tune] [dict create tune.raw [file join $folder tune.raw]]]
 
 # the peak gate to bulk voltage comes from vgn at code 7 (0.37 V about 0.5 V
-# against 1.2 V), ahead of vgp at code 0 (0.35 V, so 1.05 V)
+# against 1.2 V), ahead of vgp at code 0 (0.35 V, so 1.05 V). the vdd/8 step
+# of 11 MHz settles with 8 ns, so its ten-cycle frequency is within 1 MHz
+# about 19 ns after the step, plus half a window
 test tone-5.1 "post_tune figures" -body {
     lassign [post post_tune.tcl $tune] status output
     set figures [figures $output]
@@ -232,12 +228,14 @@ test tone-5.1 "post_tune figures" -body {
     }
     lappend expectations range_code0_mhz 96 1e-3 range_code7_mhz 88 1e-3 \
         min_rise_code0_mhz 12 1e-3 min_rise_code7_mhz 16 1e-3 \
-        min_range_mhz 88 1e-3 min_rise_mhz 12 1e-3 varactor_vgb_peak_v 1.07 1e-3
+        min_range_mhz 88 1e-3 min_rise_mhz 12 1e-3 varactor_vgb_peak_v 1.07 1e-3 \
+        step_mhz 11 1e-2 settle_ns 21.2 3e-2
     list $status [dict size $figures] [mismatches $figures $expectations]
-} -result {0 17 {}}
+} -result {0 19 {}}
 
 test tone-5.2 "post_tune, a vtune step that lowers the frequency" -body {
-    set swapped [tune_run swapped {tune_0_2.raw tune_0_3.raw tune_0_3.raw tune_0_2.raw}]
+    set swapped [stage [file join $synthetic tune_swapped] [dict create \
+        tune.raw [file join $folder tune_swapped.raw]]]
     lassign [post post_tune.tcl $swapped] status output
     set figures [figures $output]
     list $status [mismatches $figures {range_code0_mhz 96 1e-3 min_rise_code0_mhz -20 1e-3 min_rise_mhz -20 1e-3}] \
@@ -246,52 +244,65 @@ test tone-5.2 "post_tune, a vtune step that lowers the frequency" -body {
 
 test tone-5.3 "post_tune on an empty folder" -body {
     post post_tune.tcl [file join $synthetic empty]
-} -match glob -result {1 {*post_tune: couldn't open "*tune_0_0.raw"*}}
+} -match glob -result {1 {*post_tune: couldn't open "*tune.raw"*}}
 
-test tone-5.4 "post_tune without the last step at code 7" -body {
-    post post_tune.tcl [damaged $tune tune_7_4.raw missing]
-} -match glob -result {1 {*post_tune: couldn't open "*tune_7_4.raw"*}}
-
-test tone-5.5 "post_tune with the first step at code 0 cut in half" -body {
-    post post_tune.tcl [damaged $tune tune_0_0.raw half]
-} -match glob -result {1 {*post_tune: *tune_0_0.raw: truncated*}}
-
-test tone-5.6 "post_tune with a middle step at code 7 cut in half" -body {
-    post post_tune.tcl [damaged $tune tune_7_2.raw half]
-} -match glob -result {1 {*post_tune: *tune_7_2.raw: truncated*}}
+test tone-5.4 "post_tune with the run cut in half" -body {
+    post post_tune.tcl [damaged $tune tune.raw half]
+} -match glob -result {1 {*post_tune: *tune.raw: truncated*}}
 
 # band edges
 # code 0 runs at 2.55 GHz with 0.3 V a side and 1.5 mA a winding, code 7 at
 # 2.33 GHz with 0.22 V and 1.2 mA
-set band [stage [file join $synthetic band] [dict create \
-    band_code0.raw [file join $folder band_code0.raw] \
-    band_code7.raw [file join $folder band_code7.raw]]]
+set band [stage [file join $synthetic band] [dict create band.raw [file join $folder band.raw]]]
 
+# code 0 is read over 80 to 100 ns and code 7 over 110 to 130 ns. the peaks
+# run from the 1 ns edge to the end: the n side's gate bump sets vgs (0.97 V,
+# not 0.87 V), the bank bump at code 0 (1.2 V) beats the on switch at code 7
+# (1.02 V), and the n side's varactor gate sets its peak (0.55 V); the p
+# side's gate bump before the edge would give 1.35 V if it counted
 test tone-6.1 "post_band figures" -body {
     lassign [post post_band.tcl $band] status output
     set figures [figures $output]
     list $status [dict size $figures] [mismatches $figures {
-        freq_code0_ghz 2.55 1e-4 amp_code0_mv 600 1e-2 tail_code0_ma 3.0 1e-3
-        freq_code7_ghz 2.33 1e-4 amp_code7_mv 440 1e-2 tail_code7_ma 2.4 1e-3
-        vgs_peak_v 0.85 2e-3 vgd_peak_v 1.15 2e-3 vds_peak_v 1.3 2e-3 varactor_vgb_peak_v 0.5 2e-3
+        freq_code0_ghz 2.55 1e-4 amp_code0_mv 600 1e-2 tail_code0_ma 3.0 1e-3 out_amp_code0_mv 400 1e-2
+        freq_code7_ghz 2.33 1e-4 amp_code7_mv 440 1e-2 tail_code7_ma 2.4 1e-3 out_amp_code7_mv 300 1e-2
+        vgs_peak_v 0.97 2e-3 vgd_peak_v 1.17 2e-3 vds_peak_v 1.3 2e-3 varactor_vgb_peak_v 0.55 2e-3
+        bank_oxide_peak_v 1.2 2e-3
     }]
-} -result {0 10 {}}
+} -result {0 13 {}}
 
 test tone-6.2 "post_band on an empty folder" -body {
     post post_band.tcl [file join $synthetic empty]
-} -match glob -result {1 {*post_band: couldn't open "*band_code0.raw"*}}
+} -match glob -result {1 {*post_band: couldn't open "*band.raw"*}}
 
-test tone-6.3 "post_band without code 7" -body {
-    post post_band.tcl [damaged $band band_code7.raw missing]
-} -match glob -result {1 {*post_band: couldn't open "*band_code7.raw"*}}
+test tone-6.3 "post_band with the run cut in half" -body {
+    post post_band.tcl [damaged $band band.raw half]
+} -match glob -result {1 {*post_band: *band.raw: truncated*}}
 
-test tone-6.4 "post_band with code 0 cut in half" -body {
-    post post_band.tcl [damaged $band band_code0.raw half]
-} -match glob -result {1 {*post_band: *band_code0.raw: truncated*}}
+set core_run [stage [file join $synthetic core_swing] [dict create core_swing.raw [file join $folder core_swing.raw]]]
 
-test tone-6.5 "post_band with code 7 cut in half" -body {
-    post post_band.tcl [damaged $band band_code7.raw half]
-} -match glob -result {1 {*post_band: *band_code7.raw: truncated*}}
+test tone-9.1 "post_core_swing figures" -body {
+    lassign [post post_core_swing.tcl $core_run] status output
+    set figures [figures $output]
+    list $status [dict size $figures] [mismatches $figures {amp_code7_mv 500 1e-2 freq_code7_ghz 2.2 1e-4}]
+} -result {0 2 {}}
+
+test tone-9.2 "post_core_swing on an empty folder" -body {
+    post post_core_swing.tcl [file join $synthetic empty]
+} -match glob -result {1 {*post_core_swing: couldn't open "*core_swing.raw"*}}
+
+test tone-9.3 "post_core_swing with the run cut in half" -body {
+    post post_core_swing.tcl [damaged $core_run core_swing.raw half]
+} -match glob -result {1 {*post_core_swing: *core_swing.raw: truncated*}}
+
+test tone-7.1 "span from a moment to the end of the run" -body {
+    set stop [lindex [rawfile::real $sine time] end]
+    expr {abs([tone::since $sine 5e-9] - ($stop - 5e-9)) < 1e-15}
+} -result 1
+
+test tone-7.2 "span from the end of the run is refused" -body {
+    tone::since $sine [lindex [rawfile::real $sine time] end]
+} -returnCodes error -match glob -result {time * lies at or after the end of the run*}
 
 file delete -force $folder $synthetic
 cleanupTests

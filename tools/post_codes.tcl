@@ -3,12 +3,19 @@ source [file join $here rawfile.tcl]
 source [file join $here envelope.tcl]
 source [file join $here tone.tcl]
 
+# the codes deck: code 0 until 30 ns, then each code for 25 ns
+proc window_end {code} {
+    expr {$code == 0 ? 30e-9 : 30e-9 + 25e-9 * $code}
+}
+
 proc main {} {
-    set folder [tone::run_folder]
+    set raw [rawfile::load [file join [tone::run_folder] codes.raw]]
+    set time [rawfile::real $raw time]
+    set tank [envelope::differential [rawfile::real $raw v(xdut.dp)] [rawfile::real $raw v(xdut.dn)]]
     set frequencies {}
     for {set code 0} {$code < 8} {incr code} {
-        set raw [rawfile::load [file join $folder codes_$code.raw]]
-        set frequency [lindex [tone::measure $raw v(xdut.dp) v(xdut.dn)] 0]
+        set end [window_end $code]
+        set frequency [envelope::frequency $time $tank [expr {$end - 10e-9}] $end]
         tone::figure [format "freq_code%d_ghz = %.6g" $code [expr {1e-9 * $frequency}]]
         lappend frequencies $frequency
     }

@@ -3,47 +3,68 @@ source [file join $here rawfile.tcl]
 source [file join $here envelope.tcl]
 source [file join $here worst.tcl]
 
-# options first, then cases as name, edge and final time
-proc arguments {arguments} {
-    set options [dict create -dp v(dp) -dn v(dn)]
-    while {[string match -* [lindex $arguments 0]]} {
-        set arguments [lassign $arguments key value]
+proc options {arguments} {
+    set options [dict create -dp v(dp) -dn v(dn) -enable v(enable)]
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: [dict keys $options]"
+    }
+    foreach {key value} $arguments {
         if {![dict exists $options $key]} {
             error "unknown option \"$key\", known are [dict keys $options]"
         }
         dict set options $key $value
     }
-    if {[llength $arguments] == 0 || [llength $arguments] % 3} {
-        error "cases come as name, edge time and final time, got \"$arguments\""
-    }
-    foreach {name edge final} $arguments {
-        if {![string is wordchar -strict $name]
-                || ![string is double -strict $edge] || ![string is double -strict $final]} {
-            error "bad case \"$name $edge $final\""
-        }
-    }
-    return [list $options $arguments]
+    return $options
 }
 
+# crossings of half the enable's swing, interpolated
+proc edges {time enable direction} {
+    set low [tcl::mathfunc::min {*}$enable]
+    set high [tcl::mathfunc::max {*}$enable]
+    if {$high - $low < 0.1} {
+        error "the enable trace does not switch (from $low V to $high V)"
+    }
+    set half [expr {($low + $high) / 2.0}]
+    set sign [expr {$direction eq "rising" ? 1 : -1}]
+    set shifted [lmap value $enable {expr {$sign * ($value - $half)}}]
+    return [envelope::crossings $time $shifted [lindex $time 0] [lindex $time end]]
+}
+
+# every rising edge of enable is a re-wake, read until 1 ns before the next
+# falling edge or the end of the run; the figure is the worst of them
 proc main {arguments} {
-    lassign [arguments $arguments] options cases
+    set options [options $arguments]
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
     set raw [rawfile::load [file join $::env(SIGNOFF_DIR) rewake.raw]]
     set time [rawfile::real $raw time]
+    set enable [rawfile::real $raw [dict get $options -enable]]
     set tank [envelope::differential \
         [rawfile::real $raw [dict get $options -dp]] [rawfile::real $raw [dict get $options -dn]]]
     set trace [envelope::trace $time $tank]
 
+    set rising [edges $time $enable rising]
+    set falling [edges $time $enable falling]
+    if {[llength $rising] == 0} {
+        error "no rising edge of enable in the run"
+    }
+
     set figures {}
-    foreach {name edge final} $cases {
-        lappend figures $name [expr {1e9 * [envelope::wakeup $trace $edge $final]}]
+    set count 0
+    foreach edge $rising {
+        set stop [lindex $time end]
+        foreach moment $falling {
+            if {$moment > $edge} {
+                set stop $moment
+                break
+            }
+        }
+        lappend figures rewake_[incr count]_ns [expr {1e9 * [envelope::wakeup $trace $edge [expr {$stop - 1e-9}]]}]
     }
     lassign [worst::pick $figures] worst
-
     foreach {name value} $figures {
-        puts [format "rewake_%s_ns = %.6g" $name $value]
+        puts [format "%s = %.6g" $name $value]
     }
     puts [format "rewake_ns = %.6g" $worst]
 }

@@ -3,26 +3,30 @@ source [file join $here rawfile.tcl]
 source [file join $here envelope.tcl]
 source [file join $here tone.tcl]
 
-# five vtune steps of a quarter of vdd, codes 0 and 7
+# the tune deck: end of each vtune level's window, in steps of vdd/4, and
+# the vdd/8 step whose settling is timed
+set levels {0 {30e-9 60e-9 90e-9 180e-9 210e-9} 7 {365e-9 335e-9 305e-9 275e-9 245e-9}}
+set step 90.05e-9
+set step_end 150e-9
+
 proc main {} {
-    set folder [tone::run_folder]
+    set raw [rawfile::load [file join [tone::run_folder] tune.raw]]
+    set time [rawfile::real $raw time]
+    set tank [envelope::differential [rawfile::real $raw v(xdut.dp)] [rawfile::real $raw v(xdut.dn)]]
+
+    # frequencies over the last 10 ns of each level, vtune 0 to vdd; a step
+    # that lowers the frequency counts as negative
     set ranges {}
     set rises {}
-    set gate_bulk {}
-    foreach code {0 7} {
+    foreach {code ends} $::levels {
         set frequencies {}
-        for {set step 0} {$step <= 4} {incr step} {
-            set raw [rawfile::load [file join $folder tune_${code}_$step.raw]]
-            set frequency [lindex [tone::measure $raw v(xdut.dp) v(xdut.dn) 20e-9] 0]
-            tone::figure [format "freq_code%d_step%d_ghz = %.6g" $code $step [expr {1e-9 * $frequency}]]
+        set index 0
+        foreach end $ends {
+            set frequency [envelope::frequency $time $tank [expr {$end - 10e-9}] $end]
+            tone::figure [format "freq_code%d_step%d_ghz = %.6g" $code $index [expr {1e-9 * $frequency}]]
             lappend frequencies $frequency
-            foreach gate {v(xdut.xcore.vgp) v(xdut.xcore.vgn)} {
-                lappend gate_bulk [tone::peak $raw {gate tune} {expr {abs($gate - $tune)}} \
-                    [list $gate v(vtune)] 20e-9]
-            }
+            incr index
         }
-
-        # a step that lowers the frequency counts as negative
         set steps [tone::steps $frequencies]
         set range [expr {1e-6 * ([lindex $frequencies end] - [lindex $frequencies 0])}]
         tone::figure [format "range_code%d_mhz = %.6g" $code $range]
@@ -32,6 +36,19 @@ proc main {} {
     }
     tone::figure [format "min_range_mhz = %.6g" [tcl::mathfunc::min {*}$ranges]]
     tone::figure [format "min_rise_mhz = %.6g" [tcl::mathfunc::min {*}$rises]]
+
+    # the vdd/8 step at code 0: the ten-cycle frequency against the last 20 ns
+    set before [envelope::frequency $time $tank [expr {$::step - 10e-9}] $::step]
+    set after [envelope::frequency $time $tank [expr {$::step_end - 20e-9}] $::step_end]
+    set settle [envelope::frequency_settle $time $tank $::step $::step_end 1e6 10 20e-9]
+    tone::figure [format "step_mhz = %.6g" [expr {1e-6 * ($after - $before)}]]
+    tone::figure [format "settle_ns = %.6g" [expr {1e9 * $settle}]]
+
+    set gate_bulk {}
+    foreach gate {v(xdut.xcore.vgp) v(xdut.xcore.vgn)} {
+        lappend gate_bulk [tone::peak $raw {gate tune} {expr {abs($gate - $tune)}} \
+            [list $gate v(vtune)] [tone::since $raw 0]]
+    }
     tone::figure [format "varactor_vgb_peak_v = %.4g" [tcl::mathfunc::max {*}$gate_bulk]]
 }
 

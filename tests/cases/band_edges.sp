@@ -1,25 +1,30 @@
-band edges at codes 0 and 7 with winding currents and core stress nodes
-.param code=0
-.param freq={(code == 0 ? 2.55e9 : 2.33e9)}
-.param side={(code == 0 ? 0.3 : 0.22)}
-.param supply={(code == 0 ? 1.5m : 1.2m)}
+band deck output: code 0 at 2.55 GHz until 100 ns, then code 7 at 2.33 GHz
+.param f0=2.55e9 f7=2.33e9
 
 * supply current enters the drain against the reference direction of l1, so
-* i(l1) is negative. the ripple runs at 2.5 ghz to fill the 20 ns window exactly
+* i(l1) is negative. the ripple runs at 2.5 ghz to fill each 20 ns window exactly
 .subckt xfmr
-isupply 0 d sin({-supply} 0.4m 2.5g 0 0 0)
+bsupply 0 d i = (time < 100n ? -1.5m : -1.2m) + 0.4m*sin(2*pi*2.5e9*time)
 l1 d 0 1n
 .ends
 
+* the bank node u0a1 and the gate gn carry a bump after the 1 ns edge, which
+* only a peak over the whole run sees; gp carries a larger one before the
+* edge, which must not count. the bank switch is off at code 0 and on at code 7
 .subckt core
 vtail tail 0 0.2
-vvgp vgp 0 sin(0.5 {side + 0.1} {freq} 0 0 0)
+bvgp vgp 0 v = 0.5 + (time < 100n ? 0.4*sin(2*pi*f0*time) : 0.32*sin(2*pi*f7*time))
+bvgn vgn 0 v = 0.5 + (time < 100n ? 0.45*sin(2*pi*f0*time) : 0.32*sin(2*pi*f7*time))
+bsw0 sw0 0 v = (time < 100n ? 0 : 1.0)
+bu0a1 u0a1 0 v = (time < 100n ? 0.6 + 0.3*sin(2*pi*f0*time) + (time > 5n && time < 6n ? 0.3 : 0) : 0.02*sin(2*pi*f7*time))
+bu0b1 u0b1 0 v = (time < 100n ? 0.6 - 0.3*sin(2*pi*f0*time) : -0.02*sin(2*pi*f7*time))
 .ends
 
 .subckt tinstart
-vdp dp 0 sin(1.2 {side} {freq} 0 0 0)
-vdn dn 0 sin(1.2 {side} {freq} 0 0 180)
-vgp gp 0 sin(0.7 {side + 0.05} {freq} 0 0 180)
+bdp dp 0 v = 1.2 + (time < 100n ? 0.3*sin(2*pi*f0*time) : 0.22*sin(2*pi*f7*time))
+bdn dn 0 v = 1.2 - (time < 100n ? 0.3*sin(2*pi*f0*time) : 0.22*sin(2*pi*f7*time))
+bgp gp 0 v = 0.7 - (time < 100n ? 0.35*sin(2*pi*f0*time) : 0.27*sin(2*pi*f7*time)) + (time > 0.2n && time < 0.6n ? 0.5 : 0)
+bgn gn 0 v = 0.7 + (time < 100n ? 0.37*sin(2*pi*f0*time) : 0.29*sin(2*pi*f7*time)) + (time > 3n && time < 4n ? 0.1 : 0)
 xtp xfmr
 xtn xfmr
 xcore core
@@ -27,14 +32,12 @@ xcore core
 
 xdut tinstart
 vvtune vtune 0 0.6
+boutp outp 0 v = 0.6 + (time < 100n ? 0.2*sin(2*pi*f0*time) : 0.15*sin(2*pi*f7*time))
+boutn outn 0 v = 0.6 - (time < 100n ? 0.2*sin(2*pi*f0*time) : 0.15*sin(2*pi*f7*time))
 
 .control
 set num_threads=1
-tran 5p 30n 0 5p
-write band_code0.raw v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.xcore.tail) v(xdut.xcore.vgp) v(vtune) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)
-alterparam code=7
-reset
-tran 5p 30n 0 5p
-write band_code7.raw v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.xcore.tail) v(xdut.xcore.vgp) v(vtune) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)
+tran 5p 130n 0 5p
+write band.raw v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.xcore.tail) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(vtune) v(outp) v(outn) v(xdut.xcore.u0a1) v(xdut.xcore.u0b1) v(xdut.xcore.sw0) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)
 .endc
 .end
