@@ -103,3 +103,89 @@ Both whole runs of ``.ci/run`` measured phase noise with that mismatch (-116.6 d
 copies now have the pair's size, with a comment that ties them to core.sp, and the bench reads
 -116.9, -115.6 and -117.2 dBc/Hz at tt, ss and ff
 (``signoff sim signoff/tinstart.toml phase_noise --corner NAME``).
+
+RF model card on multi-finger instances
+---------------------------------------
+
+With rfmode=1 on the varactor as one instance of 100 fingers, the band bench
+at ff gave 2.95 GHz at code 0 and 2.42 GHz at code 7, 10 % above the schematic
+without the RF card, and the open-loop tank resistance fell by 38 %
+(``signoff sim signoff/tinstart.toml band --corner ff_1p32V_85C``, and an ac
+run of the open-loop tank). The kit's RF card gives every instance a bulk and
+well network of about 600 ohm that does not scale with the finger count, and
+the varactor's accumulation charge flows through it: a 400u/0.5u varactor
+read 260 fF with a Q of 2.3 at 2.4 GHz, against 2.3 pF at 1 MHz. The pair as
+one instance of 24 fingers lost 11 % of the tank resistance to the same
+network and to a gate resistance of 40 ohm per instance.
+
+Magic extracts one device per finger, so the extracted core has these
+networks per finger. The RF devices are now written one instance per finger,
+which gives the varactor a finger Q of 4 to 24 and costs the pair about 5 %.
+Because every RF instance adds simulation time, the fingers were made few and
+wide (pair 4 x 18u a side, switches one finger, varactor 10 x 20u/0.5u a
+side).
+
+Simulation step held near 1 ps
+------------------------------
+
+The band bench at tt, code 0 ran at a mean step of 1.0 ps in steady
+oscillation, 330 points a cycle, before any RF device was added. The coupling
+branch of the transformer model (18 fF, 0.64 nH, 12.5 ohm) rang at 47 GHz with
+a Q of 15, and the truncation-error control resolved it. With the branch
+inductance at 64 pH the port Q and self-resonance move by under 0.1 % (tank
+bench) and the step grew to 1.7 ps at reltol 1e-4. The RF devices' internal
+nodes keep it there, so the sign-off options are now reltol 1e-3, trtol 50 and
+the KLU solver, which hold the step near the 5 ps maximum (doc/design_review.rst,
+third review, case 8).
+
+A first try with trtol 1000 stopped every wake-up run at its first time point
+with 'timestep too small' at xdut.dp; trtol 50 does not.
+
+Reference mismatch from the length error
+----------------------------------------
+
+After the supply fix, the mismatch run at ss still read 5.70 to 7.03 mS with
+sigma 0.32 mS, and the reference current alone had a sigma of 7.6 %
+(``signoff sim`` of a copy of the bias bench that also reads the reference
+current, 30 samples at ss_1p08V_m40C). The kit's mismatch model draws a length
+error of 2 nm once per instance, which at l=0.13u moves the threshold by
+millivolts, and the beta multiplier's unit and wide devices were one instance
+each. Split into 8 and 16 instances, as they are drawn, the sigma fell to
+0.23 mS and every sample holds 6.2 mS or more.
+
+Mirror ratio from unequal fingers
+---------------------------------
+
+With the tail at 7 fingers of 8u/2u against a mirror input of 6 fingers of
+2u/2u, the tail current at ss was 0.82 mA instead of 0.67 mA, and the pair's
+gm left the centre of its window (bias bench at the three corners). Narrow
+fingers have another threshold, so the tail, the mirror input and the buffer
+sinks now share one finger of 4u/2u.
+
+Slow reference with long pmos devices
+-------------------------------------
+
+With the reference's pmos devices at l=2u, the wake-up at ff needed 153 ns to
+come within 1 MHz of its final frequency (on_frequency row, limit 200 ns), and
+the amplitude rose by 7 % after the kick ended. The reference current settled
+with a time constant near 35 ns, because its gate line carried 4.5 pF
+(``signoff sim signoff/tinstart.toml wakeup --corner ff_1p32V_85C`` with the
+bias nodes saved). Back at l=1u the gate line carries a quarter of that, and
+the same run reads 43.6 ns, with a wake-up of 15.0 ns.
+
+Fine range short at fast corner
+-------------------------------
+
+With 8 varactor fingers a side and an 18u coupling capacitor, the tune bench
+at ff read a fine range of 76.5 MHz at code 7, against 80 MHz. Ten fingers and
+a 20.5u coupling capacitor give 110.8 MHz, and the coupling ratio at vtune 0
+fell, so the peak gate-bulk voltage at ff stayed at 1.45 V.
+
+Bias bench failures under the RF card
+-------------------------------------
+
+Started from power-down, 9 of 60 mismatch samples of the bias bench at ss
+stopped with 'timestep too small' at xcore.tail or iref during the kick, with
+the first RF devices in the core. The cause was not isolated. With the
+circuit as it is now, the 90 samples at tt, ss and ff all run
+(``signoff sim signoff/tinstart.toml bias --samples 30`` at each corner).

@@ -3,20 +3,22 @@
 * tank, one transformer a side
 * each gate winding drives the opposite device, so the drive is in phase with
 * the far drain and the loop closes with positive feedback
-xtp dp gn vdd xfmr
-xtn dn gp vdd xfmr
+xtp dp_tank gn_tank vdd xfmr
+xtn dn_tank gp_tank vdd xfmr
+
+* wire resistance of the drawn core, which its capacitance-only extraction
+* leaves out: the port lines wire_dp_ohm to wire_gn_ohm that make layout prints
+* (build/layout/core.log), each tank branch weighted by the square of its share
+* of the port's current at code 7
+rwdp dp_tank dp 0.153
+rwdn dn_tank dn 0.153
+rwgp gp_tank gp 2.28
+rwgn gn_tank gn 2.35
 
 xcore dp dn gp gn vtail sleep vtune code0 code1 code2 vdd vss core
 xref vdd vss awake sleep iref bias_ref
 xmirror vdd vss en ena enb sleep awake iref vtail vbuf bias_mirror
 xbuffer dp dn vbuf outp outn vdd vss buffer
-
-* core wire loads
-* estimates for the routing inside the drawn core, removed once it is extracted
-cwdp dp vss 20f
-cwdn dn vss 20f
-cwgp gp vss 15f
-cwgn gn vss 15f
 
 * bias wire loads
 cwvtail vtail vss 25f

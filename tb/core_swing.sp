@@ -3,9 +3,13 @@ tinstart core alone, code 7 at mid fine voltage, tail from a mirror diode at 146
 
 vsupply vdd 0 {vdd}
 
-* tank, as in the top
-xtp dp gn vdd xfmr
-xtn dn gp vdd xfmr
+* tank and the core's wire resistance, as in the top
+xtp dp_tank gn_tank vdd xfmr
+xtn dn_tank gp_tank vdd xfmr
+rwdp dp_tank dp 0.153
+rwdn dn_tank dn 0.153
+rwgp gp_tank gp 2.28
+rwgn gn_tank gn 2.35
 xcore dp dn gp gn vtail sleep vtune code0 code1 code2 vdd 0 core
 
 * tail bias: a copy of the mirror's input device, fed with the least

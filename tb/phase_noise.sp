@@ -35,8 +35,12 @@ iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 * vdd ends the gate windings on a pair of the same size and bias, which loads
 * them as the real pair does and sends its noise to ground, not to the tank
 veno eno 0 {vdd}
-xtpo dpo gno vdd xfmr
-xtno dno gpo vdd xfmr
+xtpo dpo_tank gno_tank vdd xfmr
+xtno dno_tank gpo_tank vdd xfmr
+rwdpo dpo_tank dpo 0.153
+rwdno dno_tank dno 0.153
+rwgpo gpo_tank gpo 2.28
+rwgno gno_tank gno 2.35
 xcoreo dpo dno vdd vdd vtailo sleepo vtune code0 code1 code2 vdd 0 core
 xcoreg vdd vdd gpo gno vtailo sleepo vtune code0 code1 code2 vdd 0 core
 xrefo vdd 0 awakeo sleepo irefo bias_ref
@@ -44,10 +48,6 @@ xmirroro vdd 0 eno enao enbo sleepo awakeo irefo vtailo vbufo bias_mirror
 xbuffero dpo dno vbufo outpo outno vdd 0 buffer
 xloadpo outpo 0 cap_cmim w=8.1u l=8.1u
 xloadno outno 0 cap_cmim w=8.1u l=8.1u
-cwdpo dpo 0 20f
-cwdno dno 0 20f
-cwgpo gpo 0 15f
-cwgno gno 0 15f
 cwvtailo vtailo 0 25f
 cwvbufo vbufo 0 25f
 cwirefo irefo 0 10f
