@@ -15,7 +15,7 @@ signoff:
 
 # tables for the README, from the folder of the last whole run
 results:
-	tclsh tools/results_table.tcl build/signoff/tinstart
+	tclsh tools/results_table.tcl build/signoff
 
 # design-review runs, too long for every landing
 review: review-seeds review-vntol review-rewake

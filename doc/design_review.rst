@@ -181,6 +181,347 @@ shortest simulation that would show it.
      - Wire resistance between windings, bank and varactor is missing from a capacitance-only
        extraction.
      - serious
-     - Not built yet, because the core is not drawn. The series resistances of the drawn wires
-       and vias are to be added to the extracted core's benches and to the tank-loss budget.
-     - Listed in signoff/pending under the drawn core.
+     - The layout script prints each tank path's squares, vias and resistance, and lumps them
+       into one series resistance a port, which the top carries beside the capacitance-only
+       extraction (third review, case 13).
+     - ``make layout`` prints ``wire_dp_ohm`` to ``wire_gn_ohm`` (0.153, 0.153, 2.28 and
+       2.35 ohm). The tank-loss breakdown below gives the wires 1.9 % of the tank conductance at
+       ss, code 7.
+
+Third review
+------------
+
+The whole circuit of the first landing was reviewed by reading its netlists and benches and by
+runs at the locked corners and at crossings. The cases below were each seen in a run, and the
+repairs came with the drawn core. Runs named ``signoff sim`` were made one bench at a time while
+designing; the figures that the rows judge are those of the whole run in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run, and its result
+   * - 8
+     - CI time: rewake at ff took 1491 s, and the spec group about 170 core-minutes.
+     - serious
+     - The transformer's coupling branch rang at 47 GHz and held the step near 1 ps; its
+       inductance is now a tenth of the T2 value. The RF model card (case 13) adds internal nodes
+       and iterations, so the sign-off options are reltol 1e-3, trtol 50 and KLU (sparse for the
+       noise analysis). Benches that do not test the kick start from the enabled operating
+       point; band, tune and codes run in one transient each; rewake runs one power-down a run.
+     - Side by side below: every figure of band and wakeup on the landed circuit within 0.3 %
+       of the first whole run but ``freq_settle_ns``. Run times in the README.
+   * - 9
+     - Code 7 at 2.3602 GHz at ss, 1.08 V, -40 C with bcs passives, and code 0 only 58 MHz above
+       2.52 GHz at ff, 1.32 V, 85 C with wcs passives.
+     - serious
+     - Coarse range re-centred on the extracted core with the RF model card; the coupling
+       capacitor and fixed capacitors set the span. Rows of signoff/crossings.toml hold 20 MHz
+       inside the limits.
+     - crossings bench band at ss_1p08V_m40C_bcs (code 7 at 2.2922 GHz) and ff_1p32V_85C_wcs
+       (code 0 at 2.5815 GHz), ``signoff sim`` on the extracted core.
+   * - 10
+     - Pair gm over mismatch at ss: 5 of 30 samples under 6.0 mS; supply adds 10 % at ss.
+     - serious
+     - Tail, mirror input and buffer sinks at l=2u with about 0.2 V of overdrive, in fingers of
+       one width; the reference's unit and wide devices split into the instances they are
+       drawn as, since the kit draws a length error per instance. Then centred with the set
+       resistor.
+     - Over 1.08 to 1.32 V at ss the gm moves by 4.5 % (was 9.8 %). Rows ``bias_mismatch_slow``
+       and ``bias_mismatch_fast``, 30 samples each: 6.23 to 6.97 mS at ss and 8.61 to 9.22 mS at
+       ff before the final centring (``signoff sim ... bias --samples 30``).
+   * - 11
+     - Off bank switches at 1.98 V gate-drain at ff, code 0.
+     - serious
+     - The off units' nodes sit at 0.4 vdd through a pass gate from a divider that power-down
+       cuts, so sleep current is unchanged.
+     - Project row ``bank_oxide``: worst of a bank switch, off at code 0 and on at code 7, from
+       the enable edge; 1.36 V at ff on the extracted core.
+   * - 12
+     - Oxide rows read only the last 20 ns.
+     - serious
+     - The band bench reads every stress peak from the enable edge, through the kick at code 0
+       and vtune 0, where the varactor's gate-bulk voltage is largest.
+     - Rows ``pair_oxide_gs``, ``pair_oxide_gd``, ``varactor_oxide`` and ``bank_oxide``; the
+       varactor is the tightest, 1.47 V at ff, 1.32 V, -40 C (crossing row).
+   * - 13
+     - RF losses not modelled.
+     - serious
+     - rfmode=1 on the pair, the varactor and the bank switches, written one instance per
+       finger, as the extraction gives them (doc/failures.rst). n-well ties between varactor
+       fingers. Loss table below.
+     - Before and after below; band at ss on the schematic core.
+   * - 14
+     - An enable glitch of 0.15 to 2 ns discharges vtail faster than the one-shots clear.
+     - moderate
+     - Power-down reaches vtail, iref, vbuf and the reference 1.5 ns after en falls, through an
+       RC delay and a NAND that releases at once; the one-shot clears are three times stronger.
+     - Project row ``rewake_glitch``: glitches of 1, 0.5 and 0.2 ns at tt and ss. The 0.2 ns
+       glitch at tt never takes the swing out of its 10 % band (``signoff sim ... rewake``).
+   * - 15
+     - The varactor gate network settles in 55 to 145 ns.
+     - moderate
+     - Gate resistors of 5k instead of 42k; they cost 2.2 % of the tank conductance with the
+       bias resistors (loss table).
+     - Project row ``tune_settle``: a vdd/8 step at code 0, 19.8 ns at ff on the extracted core.
+   * - 16
+     - Sleep and function measured at one setting.
+     - moderate
+     - None needed in the circuit.
+     - The sleep bench reads codes 0 and 7 at vtune 0 and mid fine voltage, the worst held to
+       2 uA (1.22 uA at ff). Project row ``function_code0``.
+
+The bias bench now starts from power-down, and every one of its 90 mismatch samples reaches its
+operating point without the transient fallback. The phase-noise bench, whose .ac and .noise need
+the enabled operating point, takes it directly: dynamic gmin stepping at tt and ff, source
+stepping at ss, never the transient fallback. The buffer's comment now states the sink current
+that the mirror gives.
+
+Solver settings
+~~~~~~~~~~~~~~~
+
+The landed circuit was run with the new options (reltol 1e-3, trtol 50, KLU) and compared with
+the first whole run of ``.ci/run``, which used reltol 1e-4 with the sparse solver. The
+transformer's coupling branch was left as landed, so only the options differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, first run
+     - tt, new
+     - ss, first run
+     - ss, new
+     - ff, first run
+     - ff, new
+   * - band.freq_code0_ghz
+     - 2.692
+     - 2.6855
+     - 2.733
+     - 2.7273
+     - 2.668
+     - 2.661
+   * - band.freq_code7_ghz
+     - 2.241
+     - 2.2388
+     - 2.208
+     - 2.208
+     - 2.256
+     - 2.2523
+   * - band.amp_code0_mv
+     - 1102
+     - 1100.9
+     - 867.4
+     - 864.9
+     - 1280
+     - 1276.8
+   * - band.amp_code7_mv
+     - 930.4
+     - 929.6
+     - 573.2
+     - 572.9
+     - 1188
+     - 1188.1
+   * - band.vgs_peak_v
+     - 1.075
+     - 1.076
+     - 0.8096
+     - 0.8082
+     - 1.305
+     - 1.304
+   * - wakeup.wakeup_ns
+     - 23.1
+     - 23.11
+     - 43.55
+     - 43.56
+     - 13.43
+     - 13.42
+   * - wakeup.amp_final_mv
+     - 924.6
+     - 924.0
+     - 563.2
+     - 562.9
+     - 1184
+     - 1182.9
+   * - wakeup.freq_ghz
+     - 2.242
+     - 2.2392
+     - 2.208
+     - 2.2079
+     - 2.256
+     - 2.2525
+   * - wakeup.power_mw
+     - 3.05
+     - 3.05
+     - 1.713
+     - 1.713
+     - 4.658
+     - 4.658
+   * - wakeup.freq_settle_ns
+     - 33.08
+     - 33.56
+     - 34.07
+     - 32.71
+     - 24.27
+     - 24.30
+
+Every figure lies within 0.3 % of the first run but ``freq_settle_ns``, which moves by 1.4 % at
+tt and 4.0 % at ss. That figure is the time at which a ten-cycle frequency, approaching its final
+value with a time constant of about 15 ns, last leaves a 1 MHz band, so a numerical frequency
+error of 0.1 MHz moves it by more than a nanosecond. It is not resolved to 1 % by any setting
+tried: at ss it reads 34.07 ns at reltol 1e-4 with either solver, 32.71 ns with a 5 ps step at
+reltol 1e-4, 3e-4 or 1e-3, 31.78 ns with a 2.5 ps step and 30.86 ns with a 1.25 ps step at
+reltol 1e-3. Its limit is 200 ns, and it reads 24 to 73 ns on the current circuit. The new options
+were kept for this reason, which is the one exception to the 1 % rule. On the landed circuit
+they shorten the wake-up run at ff from 597 s to 154 s and the band run at tt from 266 s to
+79 s.
+
+Crossings
+~~~~~~~~~
+
+Each block's shortest bench (band for the core and the buffer, bias for the mirror, startup for
+the reference, sleep for all of them, tank for the transformer, which has no corner) was run once
+on the extracted core at the six crossings, with a scratch configuration that includes
+signoff/tinstart.toml and adds the corners: ``signoff sim CONFIG BENCH --corner
+ss_1p32V_m40C,ff_1p08V_85C,ss_1p08V_m40C_bcs,ff_1p32V_85C_wcs,ss_1p08V_85C,ff_1p32V_m40C``.
+Corners named _bcs and _wcs take the passives of the other end; the others take the passives of
+their process end, as the locked corners do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code 0 (GHz)
+     - code 7 (GHz)
+     - swing code 7 (mV)
+     - varactor gate-bulk (V)
+     - gm (mS)
+     - reference (uA)
+     - sleep (uA)
+   * - ss, 1.32 V, -40 C
+     - 2.6744
+     - 2.1248
+     - 539.5
+     - 1.471
+     - 7.01
+     - 154.8
+     - 0.0015
+   * - ff, 1.08 V, 85 C
+     - 2.6677
+     - 2.2299
+     - 884.3
+     - 1.229
+     - 8.64
+     - 269.9
+     - 1.31
+   * - ss, 1.08 V, -40 C, bcs
+     - 2.7841
+     - 2.2834
+     - 667.4
+     - 1.199
+     - 7.74
+     - 181.9
+     - 0.0006
+   * - ff, 1.32 V, 85 C, wcs
+     - 2.5719
+     - 2.0897
+     - 730.9
+     - 1.454
+     - 7.93
+     - 235.6
+     - 1.46
+   * - ss, 1.08 V, 85 C
+     - 2.6542
+     - 2.1248
+     - 584.5
+     - 1.198
+     - 6.99
+     - 195.5
+     - 0.14
+   * - ff, 1.32 V, -40 C
+     - 2.6996
+     - 2.2465
+     - 843.8
+     - 1.496
+     - 8.74
+     - 220.9
+     - 0.025
+
+Every block worked at every crossing and every row held, but the varactor's gate-bulk voltage at
+ff, 1.32 V, -40 C came within 4 mV of the 1.5 V rule. It was mended with a lower coupling ratio
+(twelve varactor fingers a side and a 19.5u coupling capacitor), after which the band bench there
+reads 1.475 V, and the case is kept as the row ``varactor_oxide_crossing`` of
+signoff/crossings.toml beside the two band rows. The table above is from before that change,
+which moved the frequencies by under 0.5 %.
+
+RF model before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Band bench at ss_1p08V_m40C on the schematic core as it stands, with and without rfmode=1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - rfmode=0
+     - rfmode=1
+   * - code 0 (GHz)
+     - 2.7658
+     - 2.8453
+   * - code 7 (GHz)
+     - 2.1707
+     - 2.1671
+   * - swing code 0 (mV)
+     - 933.2
+     - 684.3
+   * - swing code 7 (mV)
+     - 588.3
+     - 487.9
+
+The RF card costs 27 % of the swing at code 0 and 17 % at code 7. Code 0 moves up by 80 MHz,
+because the varactor behind its well resistance shows less capacitance at 2.4 GHz.
+
+Tank loss at ss, code 7
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make tank-loss`` reads the open-loop tank resistance of the tank_ac bench at ss_1p08V_m40C,
+code 7, mid fine voltage, on the schematic core with the wire resistance of the drawn one, and
+again with each loss taken out in a copy. Each contributor's share is the conductance it took
+out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - contributor
+     - conductance (mS)
+     - share
+   * - bank switches, on-resistance
+     - 0.184
+     - 15.1 %
+   * - varactor, RF model (gate, bulk and well resistance)
+     - 0.119
+     - 9.8 %
+   * - bias resistors (bank 40k, varactor gates 5k)
+     - 0.027
+     - 2.2 %
+   * - wires of the drawn core
+     - 0.023
+     - 1.9 %
+   * - pair, RF model (gate, bulk and well resistance)
+     - 0.023
+     - 1.9 %
+   * - buffer followers
+     - -0.029
+     - -2.4 %
+   * - windings and the rest (pair output conductance, junctions)
+     - 0.869
+     - 71.5 %
+
+The whole is 822.7 ohm differential at 2.23 GHz. The followers, loaded by 100 fF, give a small
+negative input conductance. With the tail current of the extracted band run at ss (0.78 mA), a
+current-limited pair would reach (2/pi) x 0.78 mA x 823 ohm = 407 mV. The band bench reads 479 mV,
+because the gate windings drive the pair harder than a square-wave switch.

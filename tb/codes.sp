@@ -9,11 +9,11 @@ xdut vdd 0 en code2 code1 code0 vtune outp outn tinstart
 ven enable 0 {vdd}
 ren enable en 1k
 
-* code 0 until 30 ns, then one code every 25 ns, bit 0 first
-vcode0 bit0 0 pwl(0 0 30n 0 30.1n {vdd} 55n {vdd} 55.1n 0 80n 0 80.1n {vdd}
-+ 105n {vdd} 105.1n 0 130n 0 130.1n {vdd} 155n {vdd} 155.1n 0 180n 0 180.1n {vdd})
-vcode1 bit1 0 pwl(0 0 55n 0 55.1n {vdd} 105n {vdd} 105.1n 0 155n 0 155.1n {vdd})
-vcode2 bit2 0 pwl(0 0 105n 0 105.1n {vdd})
+* code 0 until 30 ns, then one code every 20 ns, bit 0 first
+vcode0 bit0 0 pwl(0 0 30n 0 30.1n {vdd} 50n {vdd} 50.1n 0 70n 0 70.1n {vdd}
++ 90n {vdd} 90.1n 0 110n 0 110.1n {vdd} 130n {vdd} 130.1n 0 150n 0 150.1n {vdd})
+vcode1 bit1 0 pwl(0 0 50n 0 50.1n {vdd} 90n {vdd} 90.1n 0 130n 0 130.1n {vdd})
+vcode2 bit2 0 pwl(0 0 90n 0 90.1n {vdd})
 rcode2 bit2 code2 1k
 rcode1 bit1 code1 1k
 rcode0 bit0 code0 1k
@@ -29,7 +29,7 @@ iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 
 .control
 save v(xdut.dp) v(xdut.dn)
-tran 5p 205n 0 5p
+tran 5p 170n 0 5p
 write codes.raw v(xdut.dp) v(xdut.dn)
 .endc
 

@@ -31,7 +31,7 @@ iseed dn dp pulse(0 300u 2n 10p 10p 10p 1)
 
 .control
 save v(dp) v(dn)
-tran 5p 100n 0 5p
+tran 5p 60n 0 5p
 write core_swing.raw v(dp) v(dn)
 .endc
 

@@ -3,9 +3,9 @@ source [file join $here rawfile.tcl]
 source [file join $here envelope.tcl]
 source [file join $here tone.tcl]
 
-# the codes deck: code 0 until 30 ns, then each code for 25 ns
+# the codes deck: code 0 until 30 ns, then each code for 20 ns
 proc window_end {code} {
-    expr {$code == 0 ? 30e-9 : 30e-9 + 25e-9 * $code}
+    expr {30e-9 + 20e-9 * $code}
 }
 
 proc main {} {

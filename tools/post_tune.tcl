@@ -5,9 +5,9 @@ source [file join $here tone.tcl]
 
 # the tune deck: end of each vtune level's window, in steps of vdd/4, and
 # the vdd/8 step whose settling is timed
-set levels {0 {30e-9 60e-9 90e-9 180e-9 210e-9} 7 {365e-9 335e-9 305e-9 275e-9 245e-9}}
-set step 90.05e-9
-set step_end 150e-9
+set levels {0 {25e-9 50e-9 75e-9 160e-9 185e-9} 7 {315e-9 290e-9 265e-9 240e-9 215e-9}}
+set step 75.05e-9
+set step_end 135e-9
 
 proc main {} {
     set raw [rawfile::load [file join [tone::run_folder] tune.raw]]

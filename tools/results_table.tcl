@@ -1,18 +1,26 @@
-# writes the README's results tables, in markdown, from the run folder of a
-# whole signoff run: tclsh tools/results_table.tcl build/signoff/tinstart
+# writes the README's results tables, in markdown, from the run folders of a
+# whole signoff run: tclsh tools/results_table.tcl build/signoff
 
-set corners {tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C}
+# configuration, its files, and its corners in column order
+set configurations {
+    tinstart {signoff/tinstart.limits.toml signoff/tinstart.toml}
+        {tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C}
+    tinstart_core {signoff/tinstart_core.limits.toml signoff/tinstart_core.toml}
+        {tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C}
+    crossings {signoff/crossings.toml}
+        {ss_1p08V_m40C_bcs ff_1p32V_85C_wcs ff_1p32V_m40C}
+}
 
 # other figures that the design review asks to see at every corner
 set reported {
     wakeup.tail_ma wakeup.amp_final_mv wakeup.freq_ghz wakeup.seed_floor_uv
-    band.tail_code0_ma band.tail_code7_ma band.vds_peak_v band.varactor_vgb_peak_v
-    tune.range_code0_mhz tune.range_code7_mhz
+    band.tail_code0_ma band.tail_code7_ma band.out_amp_code7_mv band.vds_peak_v
+    tune.range_code0_mhz tune.range_code7_mhz tune.step_mhz tune.varactor_vgb_peak_v
     codes.max_step_mhz
     phase_noise.ql phase_noise.noise_factor phase_noise.amp_mv
 }
 
-# [[spec]] blocks of the project's configuration files, key = value lines only
+# [[spec]] blocks of a configuration's files, key = value lines only
 proc read_rows {paths} {
     set rows {}
     foreach path $paths {
@@ -57,34 +65,66 @@ proc read_figures {folder} {
     return $figures
 }
 
-proc value {run figure corner} {
-    lassign [split $figure .] bench name
-    set folder [file join $run spec $bench $corner]
-    if {![file isdirectory $folder]} {
-        return {}
+# run folders of one bench at one corner: the corner's own, or one per
+# combination of a row's at key, or one per mismatch sample
+proc folders {run bench corner kind} {
+    set base [file join $run spec $bench]
+    switch $kind {
+        plain { return [glob -nocomplain -types d -directory $base $corner] }
+        at { return [lsearch -all -inline -not [glob -nocomplain -types d -directory $base ${corner}_*] *_sample_*] }
+        samples { return [glob -nocomplain -types d -directory $base ${corner}_sample_*] }
     }
-    set figures [read_figures $folder]
-    if {![dict exists $figures $name]} {
-        error "no figure $name in $folder"
-    }
-    return [format %.4g [dict get $figures $name]]
 }
 
-# least and greatest over the mismatch samples
-proc spread {run figure corner} {
+proc values {run figure corner kind} {
     lassign [split $figure .] bench name
     set values {}
-    foreach folder [glob -nocomplain -directory [file join $run spec $bench] ${corner}_sample_*] {
+    foreach folder [folders $run $bench $corner $kind] {
         set figures [read_figures $folder]
         if {![dict exists $figures $name]} {
             error "no figure $name in $folder"
         }
         lappend values [dict get $figures $name]
     }
-    if {[llength $values] == 0} {
-        return {}
+    return $values
+}
+
+# extracted when the bench's netlist holds the core as Magic extracted it
+proc source_of {run figure corners} {
+    lassign [split $figure .] bench
+    set seen {}
+    foreach folder [glob -nocomplain -types d -directory [file join $run spec $bench] *] {
+        set path [file join $folder cells.spice]
+        if {[file exists $path]} {
+            set channel [open $path]
+            set text [read $channel]
+            close $channel
+            lappend seen [expr {[string match "*, extracted by Magic*" $text] ? "extracted" : "schematic"}]
+        }
     }
-    format "%.4g to %.4g (%d samples)" [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] [llength $values]
+    if {[llength $seen] == 0} {
+        return [expr {[file isdirectory [file join $run spec $bench]] ? "script" : "not built"}]
+    }
+    return [lindex [lsort -unique $seen] 0]
+}
+
+proc cell {row run corner} {
+    set figure [dict get $row figure]
+    if {[dict exists $row samples]} {
+        set values [values $run $figure $corner samples]
+        if {[llength $values] == 0} {
+            return "not run"
+        }
+        return [format "%.4g to %.4g (%d samples)" [tcl::mathfunc::min {*}$values] \
+            [tcl::mathfunc::max {*}$values] [llength $values]]
+    }
+    set values [values $run $figure $corner [expr {[dict exists $row at] ? "at" : "plain"}]]
+    if {[llength $values] == 0} {
+        return "not run"
+    }
+    # the worst against the row's bound, for a row that runs several cases
+    set worst [expr {[dict exists $row max] ? [tcl::mathfunc::max {*}$values] : [tcl::mathfunc::min {*}$values]}]
+    return [format %.4g $worst][expr {[llength $values] > 1 ? " (worst of [llength $values])" : ""}]
 }
 
 proc limit {row} {
@@ -106,36 +146,32 @@ proc limit {row} {
     return $text
 }
 
-proc main {run} {
+proc table {name files corners run} {
     if {![file isdirectory [file join $run spec]]} {
         error "no run folder at $run"
     }
-    set rows [read_rows {signoff/tinstart.limits.toml signoff/tinstart.toml}]
-    puts "| row | limit | [join $::corners { | }] | source |"
-    puts "|---|---|[string repeat ---| [llength $::corners]]---|"
-    foreach row $rows {
-        set cells {}
-        foreach corner $::corners {
-            if {[dict exists $row samples]} {
-                set cell [spread $run [dict get $row figure] $corner]
-            } else {
-                set cell [value $run [dict get $row figure] $corner]
-            }
-            lappend cells [expr {$cell eq {} ? "not run" : $cell}]
-        }
-        set source [expr {[lsearch -exact -not $cells "not run"] < 0 ? "not built" : "schematic"}]
-        puts "| [dict get $row name] | [limit $row] | [join $cells { | }] | $source |"
+    puts "| $name row | limit | [join $corners { | }] | source |"
+    puts "|---|---|[string repeat ---| [llength $corners]]---|"
+    foreach row [read_rows $files] {
+        set cells [lmap corner $corners {cell $row $run $corner}]
+        puts "| [dict get $row name] | [limit $row] | [join $cells { | }] | [source_of $run [dict get $row figure] $corners] |"
     }
-
     puts ""
-    puts "| figure | [join $::corners { | }] |"
-    puts "|---|[string repeat ---| [llength $::corners]]"
+}
+
+proc main {root} {
+    foreach {name files corners} $::configurations {
+        table $name $files $corners [file join $root $name]
+    }
+    set run [file join $root tinstart]
+    set corners [lindex $::configurations 2]
+    puts "| figure | [join $corners { | }] |"
+    puts "|---|[string repeat ---| [llength $corners]]"
     foreach figure $::reported {
-        set cells {}
-        foreach corner $::corners {
-            set cell [value $run $figure $corner]
-            lappend cells [expr {$cell eq {} ? "not run" : $cell}]
-        }
+        set cells [lmap corner $corners {
+            set values [values $run $figure $corner plain]
+            expr {[llength $values] ? [format %.4g [lindex $values 0]] : "not run"}
+        }]
         puts "| $figure | [join $cells { | }] |"
     }
 }

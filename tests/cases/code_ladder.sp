@@ -1,4 +1,4 @@
-codes 0 to 7 in one run, as in the codes deck: code 0 until 30 ns, then 25 ns a code
+codes 0 to 7 in one run, as in the codes deck: code 0 until 30 ns, then 20 ns a code
 * four sweeps, chosen by sweep = 0 to 3, in MHz:
 * 0 middle: 2800 2720 2650 2600 2570 2510 2420 2380
 * 1 first: 2800 2770 2690 2620 2570 2510 2420 2380
@@ -15,7 +15,7 @@ codes 0 to 7 in one run, as in the codes deck: code 0 until 30 ns, then 25 ns a 
 .param f7={(sweep == 0 ? 2380 : sweep == 1 ? 2380 : sweep == 2 ? 2380 : 2440)*1e6}
 
 * the phase in cycles is the integral of the frequency on a 1 F capacitor
-bfreq freq 0 v = time < 30n ? f0 : time < 55n ? f1 : time < 80n ? f2 : time < 105n ? f3 : time < 130n ? f4 : time < 155n ? f5 : time < 180n ? f6 : f7
+bfreq freq 0 v = time < 30n ? f0 : time < 50n ? f1 : time < 70n ? f2 : time < 90n ? f3 : time < 110n ? f4 : time < 130n ? f5 : time < 150n ? f6 : f7
 bphase 0 phase i = v(freq)
 cphase phase 0 1 ic=0
 
@@ -31,7 +31,7 @@ set num_threads=1
 foreach sweep 0 1 2 3
   alterparam sweep=$sweep
   reset
-  tran 5p 205n 0 5p uic
+  tran 5p 170n 0 5p uic
   write codes_{$sweep}.raw v(xdut.dp) v(xdut.dn)
 end
 .endc
