@@ -210,8 +210,8 @@ designing; the figures that the rows judge are those of the whole run in the REA
      - serious
      - The transformer's coupling branch rang at 47 GHz and held the step near 1 ps; its
        inductance is now a tenth of the T2 value. The RF model card (case 13) adds internal nodes
-       and iterations, so the sign-off options are reltol 1e-3, trtol 50 and KLU (sparse for the
-       noise analysis). Benches that do not test the kick start from the enabled operating
+       and iterations, so the sign-off options are trapezoidal integration, reltol 1e-3,
+       trtol 50 and KLU (sparse for the noise analysis). Benches that do not test the kick start from the enabled operating
        point; band, tune and codes run in one transient each; rewake runs one power-down a run.
      - Side by side below: every figure of band and wakeup on the landed circuit within 0.3 %
        of the first whole run but ``freq_settle_ns``. Run times in the README.
@@ -284,9 +284,10 @@ that the mirror gives.
 Solver settings
 ~~~~~~~~~~~~~~~
 
-The landed circuit was run with the new options (reltol 1e-3, trtol 50, KLU) and compared with
-the first whole run of ``.ci/run``, which used reltol 1e-4 with the sparse solver. The
-transformer's coupling branch was left as landed, so only the options differ.
+The landed circuit was run with the new options (trapezoidal integration, reltol 1e-3, trtol 50,
+KLU) and compared with the first whole run of ``.ci/run``, which used gear integration with
+reltol 1e-4 and the sparse solver. The transformer's coupling branch was left as landed, so only
+the options differ.
 
 .. list-table::
    :header-rows: 1
@@ -300,85 +301,86 @@ transformer's coupling branch was left as landed, so only the options differ.
      - ff, new
    * - band.freq_code0_ghz
      - 2.692
-     - 2.6855
+     - 2.6908
      - 2.733
-     - 2.7273
+     - 2.732
      - 2.668
-     - 2.661
+     - 2.6661
    * - band.freq_code7_ghz
      - 2.241
-     - 2.2388
+     - 2.2415
      - 2.208
-     - 2.208
+     - 2.2103
      - 2.256
-     - 2.2523
+     - 2.2556
    * - band.amp_code0_mv
      - 1102
-     - 1100.9
+     - 1103.1
      - 867.4
-     - 864.9
+     - 867.7
      - 1280
-     - 1276.8
+     - 1280.9
    * - band.amp_code7_mv
      - 930.4
-     - 929.6
+     - 930.7
      - 573.2
-     - 572.9
+     - 573.3
      - 1188
-     - 1188.1
+     - 1189.1
    * - band.vgs_peak_v
      - 1.075
      - 1.076
      - 0.8096
-     - 0.8082
+     - 0.81
      - 1.305
-     - 1.304
+     - 1.307
    * - wakeup.wakeup_ns
      - 23.1
      - 23.11
      - 43.55
-     - 43.56
+     - 43.55
      - 13.43
      - 13.42
    * - wakeup.amp_final_mv
      - 924.6
-     - 924.0
+     - 924.8
      - 563.2
-     - 562.9
+     - 563.2
      - 1184
-     - 1182.9
+     - 1184.1
    * - wakeup.freq_ghz
      - 2.242
-     - 2.2392
+     - 2.242
      - 2.208
-     - 2.2079
+     - 2.2102
      - 2.256
-     - 2.2525
-   * - wakeup.power_mw
-     - 3.05
-     - 3.05
-     - 1.713
-     - 1.713
-     - 4.658
-     - 4.658
+     - 2.2557
+   * - wakeup.seed_floor_uv
+     - 44.6
+     - 44.54
+     - 20.45
+     - 20.40
+     - 70.05
+     - 70.21
    * - wakeup.freq_settle_ns
      - 33.08
-     - 33.56
+     - 33.52
      - 34.07
-     - 32.71
+     - 31.78
      - 24.27
-     - 24.30
+     - 24.27
 
-Every figure lies within 0.3 % of the first run but ``freq_settle_ns``, which moves by 1.4 % at
-tt and 4.0 % at ss. That figure is the time at which a ten-cycle frequency, approaching its final
+Every figure lies within 0.3 % of the first run but ``freq_settle_ns``, which moves by 1.3 % at
+tt and 6.7 % at ss. That figure is the time at which a ten-cycle frequency, approaching its final
 value with a time constant of about 15 ns, last leaves a 1 MHz band, so a numerical frequency
 error of 0.1 MHz moves it by more than a nanosecond. It is not resolved to 1 % by any setting
-tried: at ss it reads 34.07 ns at reltol 1e-4 with either solver, 32.71 ns with a 5 ps step at
-reltol 1e-4, 3e-4 or 1e-3, 31.78 ns with a 2.5 ps step and 30.86 ns with a 1.25 ps step at
-reltol 1e-3. Its limit is 200 ns, and it reads 24 to 73 ns on the current circuit. The new options
-were kept for this reason, which is the one exception to the 1 % rule. On the landed circuit
-they shorten the wake-up run at ff from 597 s to 154 s and the band run at tt from 266 s to
-79 s.
+tried at ss: 34.07 ns at gear, reltol 1e-4 with either solver; 32.71 ns with a 5 ps step at gear,
+reltol 1e-4, 3e-4 or 1e-3; 31.78 ns with a 2.5 ps step and 30.86 ns with a 1.25 ps step at gear,
+reltol 1e-3. Its limit is 200 ns, and it reads 20 to 51 ns on the current circuit. The new
+options were kept for this reason, which is the one exception to the 1 % rule. Gear integration
+at the same 5 ps step read the frequencies up to 0.26 % low, which the trapezoidal rule does
+not. On the landed circuit the new options shorten the wake-up run at ff from 597 s to
+149 s and the band run at tt from 266 s to 61 s.
 
 Crossings
 ~~~~~~~~~
@@ -389,7 +391,8 @@ on the extracted core at the six crossings, with a scratch configuration that in
 signoff/tinstart.toml and adds the corners: ``signoff sim CONFIG BENCH --corner
 ss_1p32V_m40C,ff_1p08V_85C,ss_1p08V_m40C_bcs,ff_1p32V_85C_wcs,ss_1p08V_85C,ff_1p32V_m40C``.
 Corners named _bcs and _wcs take the passives of the other end; the others take the passives of
-their process end, as the locked corners do.
+their process end, as the locked corners do. These runs used gear integration, before the
+sign-off options moved to the trapezoidal rule.
 
 .. list-table::
    :header-rows: 1

@@ -134,9 +134,10 @@ branch of the transformer model (18 fF, 0.64 nH, 12.5 ohm) rang at 47 GHz with
 a Q of 15, and the truncation-error control resolved it. With the branch
 inductance at 64 pH the port Q and self-resonance move by under 0.1 % (tank
 bench) and the step grew to 1.7 ps at reltol 1e-4. The RF devices' internal
-nodes keep it there, so the sign-off options are now reltol 1e-3, trtol 50 and
-the KLU solver, which hold the step near the 5 ps maximum (doc/design_review.rst,
-third review, case 8).
+nodes keep it there, so the sign-off options are now trapezoidal integration,
+reltol 1e-3, trtol 50 and the KLU solver, which hold the step near the 5 ps
+maximum (doc/design_review.rst, third review, case 8). Gear integration at that
+step read the frequencies up to 0.26 % low.
 
 A first try with trtol 1000 stopped every wake-up run at its first time point
 with 'timestep too small' at xdut.dp; trtol 50 does not.

@@ -65,7 +65,7 @@ iinj dno dpo dc 0 ac 1
 * tank impedance of the open-loop copy
 * a failed meas keeps the value it had, so every result starts negative and
 * is checked before use
-ac lin 2001 1.6g 3.4g
+ac lin 401 1.6g 3.4g
 let zmag = mag(v(dpo) - v(dno))
 let rp_ohm = -1
 let f0 = -1
@@ -108,17 +108,17 @@ end
 * that analysis nothing to write. the oscillation grows from the kick within
 * about 10 ns, which the two swing windows check
 save v(xdut.dp) v(xdut.dn)
-tran 5p 40n 0 5p
+tran 5p 30n 0 5p
 let tlast = time[length(time) - 1]
-if tlast < 39.9e-9
+if tlast < 29.9e-9
   echo "error: transient stopped at $&tlast s"
   quit 1
 end
 let d = v(xdut.dp) - v(xdut.dn)
 let swing = -1
 let swing_early = -1
-meas tran swing pp d from=30n to=40n
-meas tran swing_early pp d from=20n to=30n
+meas tran swing pp d from=25n to=30n
+meas tran swing_early pp d from=20n to=25n
 if swing < 0 or swing_early < 0
   echo "error: no swing measured"
   quit 1

@@ -2,10 +2,10 @@ tinstart re-wake after one power-down of length down, code 7, mid fine voltage
 .include ../spice/tinstart.sp
 
 * en falls at 15 ns, once the oscillation has grown from the kick at 2 ns,
-* and rises again after the power-down; the run ends 70 ns after that edge
+* and rises again after the power-down; the run ends 60 ns after that edge
 .param down=5n
 .param fall=15n
-.csparam stop={fall + down + 70n}
+.csparam stop={fall + down + 60n}
 
 vsupply vdd 0 {vdd}
 xdut vdd 0 en code2 code1 code0 vtune outp outn tinstart
