@@ -222,8 +222,8 @@ designing; the figures that the rows judge are those of the whole run in the REA
      - Coarse range re-centred on the extracted core with the RF model card; the coupling
        capacitor and fixed capacitors set the span. Rows of signoff/crossings.toml hold 20 MHz
        inside the limits.
-     - crossings bench band at ss_1p08V_m40C_bcs (code 7 at 2.2922 GHz) and ff_1p32V_85C_wcs
-       (code 0 at 2.5815 GHz), ``signoff sim`` on the extracted core.
+     - Rows of signoff/crossings.toml in the whole run: code 7 at 2.295 GHz at ss, 1.08 V,
+       -40 C with bcs passives, and code 0 at 2.586 GHz at ff, 1.32 V, 85 C with wcs passives.
    * - 10
      - Pair gm over mismatch at ss: 5 of 30 samples under 6.0 mS; supply adds 10 % at ss.
      - serious
@@ -232,22 +232,22 @@ designing; the figures that the rows judge are those of the whole run in the REA
        drawn as, since the kit draws a length error per instance. Then centred with the set
        resistor.
      - Over 1.08 to 1.32 V at ss the gm moves by 4.5 % (was 9.8 %). Rows ``bias_mismatch_slow``
-       and ``bias_mismatch_fast``, 30 samples each: 6.23 to 6.97 mS at ss and 8.61 to 9.22 mS at
-       ff before the final centring (``signoff sim ... bias --samples 30``).
+       and ``bias_mismatch_fast``, 30 samples each: 6.30 to 7.06 mS at ss and 8.72 to 9.37 mS at
+       ff in the whole run.
    * - 11
      - Off bank switches at 1.98 V gate-drain at ff, code 0.
      - serious
      - The off units' nodes sit at 0.4 vdd through a pass gate from a divider that power-down
        cuts, so sleep current is unchanged.
      - Project row ``bank_oxide``: worst of a bank switch, off at code 0 and on at code 7, from
-       the enable edge; 1.36 V at ff on the extracted core.
+       the enable edge; 1.36 V at ff in the whole run.
    * - 12
      - Oxide rows read only the last 20 ns.
      - serious
      - The band bench reads every stress peak from the enable edge, through the kick at code 0
        and vtune 0, where the varactor's gate-bulk voltage is largest.
      - Rows ``pair_oxide_gs``, ``pair_oxide_gd``, ``varactor_oxide`` and ``bank_oxide``; the
-       varactor is the tightest, 1.47 V at ff, 1.32 V, -40 C (crossing row).
+       varactor is the tightest, 1.45 V at ff and 1.475 V at ff, 1.32 V, -40 C (crossing row).
    * - 13
      - RF losses not modelled.
      - serious
@@ -260,20 +260,20 @@ designing; the figures that the rows judge are those of the whole run in the REA
      - moderate
      - Power-down reaches vtail, iref, vbuf and the reference 1.5 ns after en falls, through an
        RC delay and a NAND that releases at once; the one-shot clears are three times stronger.
-     - Project row ``rewake_glitch``: glitches of 1, 0.5 and 0.2 ns at tt and ss. The 0.2 ns
-       glitch at tt never takes the swing out of its 10 % band (``signoff sim ... rewake``).
+     - Project row ``rewake_glitch``: glitches of 1, 0.5 and 0.2 ns at tt and ss, worst 20.6 ns
+       at ss in the whole run; at tt no glitch takes the swing out of its 10 % band.
    * - 15
      - The varactor gate network settles in 55 to 145 ns.
      - moderate
      - Gate resistors of 5k instead of 42k; they cost 2.2 % of the tank conductance with the
        bias resistors (loss table).
-     - Project row ``tune_settle``: a vdd/8 step at code 0, 19.8 ns at ff on the extracted core.
+     - Project row ``tune_settle``: a vdd/8 step at code 0, 18.0 to 20.0 ns in the whole run.
    * - 16
      - Sleep and function measured at one setting.
      - moderate
      - None needed in the circuit.
      - The sleep bench reads codes 0 and 7 at vtune 0 and mid fine voltage, the worst held to
-       2 uA (1.22 uA at ff). Project row ``function_code0``.
+       2 uA (1.46 uA at ff). Project row ``function_code0``: 391 mV at ss.
 
 The bias bench now starts from power-down, and every one of its 90 mismatch samples reaches its
 operating point without the transient fallback. The phase-noise bench, whose .ac and .noise need
@@ -376,11 +376,50 @@ value with a time constant of about 15 ns, last leaves a 1 MHz band, so a numeri
 error of 0.1 MHz moves it by more than a nanosecond. It is not resolved to 1 % by any setting
 tried at ss: 34.07 ns at gear, reltol 1e-4 with either solver; 32.71 ns with a 5 ps step at gear,
 reltol 1e-4, 3e-4 or 1e-3; 31.78 ns with a 2.5 ps step and 30.86 ns with a 1.25 ps step at gear,
-reltol 1e-3. Its limit is 200 ns, and it reads 20 to 51 ns on the current circuit. The new
+reltol 1e-3. A converged reference (trapezoidal rule, reltol 1e-4, trtol 1, 1 ps maximum step)
+reads 33.51 ns at tt and 31.31 ns at ss, so the first run's 34.07 ns at ss was itself 8.8 % off,
+and the new options move the figure toward the reference. The figure also moves in whole cycles
+of the ten-cycle window, about 0.45 ns or 1.3 to 1.8 % of its value. Its limit is 200 ns, and it reads 20 to 51 ns on the current circuit. The new
 options were kept for this reason, which is the one exception to the 1 % rule. Gear integration
 at the same 5 ps step read the frequencies up to 0.26 % low, which the trapezoidal rule does
 not. On the landed circuit the new options shorten the wake-up run at ff from 597 s to
 149 s and the band run at tt from 266 s to 61 s.
+
+On the current circuit, with the extracted core, a band run with the same converged reference
+settings gives how far each setting reads the frequency low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - tt, code 0
+     - tt, code 7
+     - ff, code 0
+     - ff, code 7
+   * - gear, reltol 1e-3, trtol 50, KLU
+     - -6.2 MHz
+     - -3.7 MHz
+     - -6.9 MHz
+     - -3.2 MHz
+   * - gear, reltol 1e-4, sparse
+     - -2.2 MHz
+     - -1.4 MHz
+     - -3.7 MHz
+     - -1.5 MHz
+   * - trapezoidal, reltol 1e-3, trtol 50, KLU (sign-off)
+     - -1.7 MHz
+     - -1.0 MHz
+     - -1.8 MHz
+     - -0.9 MHz
+
+The sign-off setting reads code 7 about 1 MHz under the converged frequency, on the side of the
+band_low limit, which the 20 MHz of the crossing rows covers. No reference could be made at ss:
+gear at reltol 1e-4 passed 30 minutes there on the current circuit.
+
+A re-wake is read over the 60 ns after enable rises, to keep each run short. The power-down of
+100 ns at ss reads 38.2 ns so, and 40.0 ns with an 85 ns window (``signoff sim`` of the rewake
+bench at ss_1p08V_m40C with down=100n), because the swing is still a few percent from its
+settled value when the shorter window ends.
 
 Crossings
 ~~~~~~~~~

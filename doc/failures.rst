@@ -179,8 +179,20 @@ Fine range short at fast corner
 
 With 8 varactor fingers a side and an 18u coupling capacitor, the tune bench
 at ff read a fine range of 76.5 MHz at code 7, against 80 MHz. Ten fingers and
-a 20.5u coupling capacitor give 110.8 MHz, and the coupling ratio at vtune 0
+a 20.5u coupling capacitor gave 110.8 MHz, and the coupling ratio at vtune 0
 fell, so the peak gate-bulk voltage at ff stayed at 1.45 V.
+
+Varactor oxide at fast, cold, high supply
+-----------------------------------------
+
+The crossing runs then read a peak varactor gate-bulk voltage of 1.496 V at
+ff, 1.32 V, -40 C, 4 mV under the 1.5 V rule (band bench through the kick at
+vtune 0, scratch configuration with the crossing corners). A smaller coupling
+capacitor alone (19.5u) gained only 4 mV, because the tank's Q and so the swing
+rose with it. A longer varactor finger (0.65u) lowered the coupling ratio but
+broke the layout's via and diffusion spacing, so the varactor got twelve
+fingers of 20u/0.5u a side with the 19.5u capacitor: 1.475 V there, a fine
+range of 104 MHz at ff, code 7, and the case is a row of signoff/crossings.toml.
 
 Bias bench failures under the RF card
 -------------------------------------

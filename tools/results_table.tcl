@@ -49,7 +49,7 @@ proc read_rows {paths} {
 # last "name = number" of each name in a run's logs
 proc read_figures {folder} {
     set figures [dict create]
-    foreach log {run.log post.log} {
+    foreach log {run.log post.log command.log} {
         set path [file join $folder $log]
         if {![file exists $path]} {
             continue
@@ -67,19 +67,36 @@ proc read_figures {folder} {
 
 # run folders of one bench at one corner: the corner's own, or one per
 # combination of a row's at key, or one per mismatch sample
-proc folders {run bench corner kind} {
+# run folders of one bench at one corner: the corner's own, one per mismatch
+# sample, or one per case of a row's at key, given as {key values}
+proc folders {run bench corner kind {cases {}}} {
     set base [file join $run spec $bench]
     switch $kind {
         plain { return [glob -nocomplain -types d -directory $base $corner] }
-        at { return [lsearch -all -inline -not [glob -nocomplain -types d -directory $base ${corner}_*] *_sample_*] }
         samples { return [glob -nocomplain -types d -directory $base ${corner}_sample_*] }
+        at {
+            lassign $cases key values
+            set found {}
+            foreach value $values {
+                lappend found {*}[glob -nocomplain -types d -directory $base ${corner}_${key}_$value]
+            }
+            return $found
+        }
     }
 }
 
-proc values {run figure corner kind} {
+# the key and values of an at = {key = ["a", "b"]} row
+proc cases {row} {
+    if {![regexp {^\{\s*(\w+)\s*=\s*\[(.*)\]\s*\}$} [dict get $row at] -> key list]} {
+        error "row [dict get $row name]: cannot read its at key \"[dict get $row at]\""
+    }
+    return [list $key [regexp -all -inline {[^",\s]+} $list]]
+}
+
+proc values {run figure corner kind {cases {}}} {
     lassign [split $figure .] bench name
     set values {}
-    foreach folder [folders $run $bench $corner $kind] {
+    foreach folder [folders $run $bench $corner $kind $cases] {
         set figures [read_figures $folder]
         if {![dict exists $figures $name]} {
             error "no figure $name in $folder"
@@ -95,7 +112,9 @@ proc source_of {run figure corners} {
     set seen {}
     foreach folder [glob -nocomplain -types d -directory [file join $run spec $bench] *] {
         set path [file join $folder cells.spice]
-        if {[file exists $path]} {
+        if {[file exists [file join $folder command.log]]} {
+            lappend seen layout
+        } elseif {[file exists $path]} {
             set channel [open $path]
             set text [read $channel]
             close $channel
@@ -110,6 +129,9 @@ proc source_of {run figure corners} {
 
 proc cell {row run corner} {
     set figure [dict get $row figure]
+    if {[dict exists $row corners] && [string first \"$corner\" [dict get $row corners]] < 0} {
+        return "not run"
+    }
     if {[dict exists $row samples]} {
         set values [values $run $figure $corner samples]
         if {[llength $values] == 0} {
@@ -118,7 +140,11 @@ proc cell {row run corner} {
         return [format "%.4g to %.4g (%d samples)" [tcl::mathfunc::min {*}$values] \
             [tcl::mathfunc::max {*}$values] [llength $values]]
     }
-    set values [values $run $figure $corner [expr {[dict exists $row at] ? "at" : "plain"}]]
+    if {[dict exists $row at]} {
+        set values [values $run $figure $corner at [cases $row]]
+    } else {
+        set values [values $run $figure $corner plain]
+    }
     if {[llength $values] == 0} {
         return "not run"
     }
