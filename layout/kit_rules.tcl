@@ -1,5 +1,6 @@
 namespace eval kit_rules {
     variable here [file dirname [file normalize [info script]]]
+    source [file join $here netlist.tcl]
     variable figures {
         lub_nplus lub_ties lub_far_um2 lub_worst_um
         wide_space_m1 wide_space_m2to5 wide_space_10um wide_space_tm2
@@ -21,25 +22,6 @@ proc kit_rules::check_gds {path} {
     }
 }
 
-# under signoff, the netlist it extracted from the layout must hold the cell measured
-proc kit_rules::check_netlist {top} {
-    if {![info exists ::env(SIGNOFF_NETLIST)]} {
-        return
-    }
-    set path $::env(SIGNOFF_NETLIST)
-    if {$top eq ""} {
-        error "name the top cell, to find it in $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name] && $name eq $top} {
-            return
-        }
-    }
-    error "$path holds no cell $top"
-}
 
 # name = number lines of the report, every one of them
 proc kit_rules::read_report {path} {

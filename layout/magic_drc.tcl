@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 # commands for magic
 set commands {
     proc run {layout top} {
@@ -41,25 +43,6 @@ set commands {
     quit -noprompt
 }
 
-# under signoff, the netlist it extracted from the layout must hold the cell checked
-proc check_netlist {top} {
-    if {![info exists ::env(SIGNOFF_NETLIST)]} {
-        return
-    }
-    set path $::env(SIGNOFF_NETLIST)
-    if {$top eq ""} {
-        error "name the top cell, to find it in $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name] && $name eq $top} {
-            return
-        }
-    }
-    error "$path holds no cell $top"
-}
 
 proc check_layout {path} {
     if {![file isfile $path]} {
