@@ -2,7 +2,7 @@ CONFIG = signoff/tinstart.toml
 TYPICAL = tt_1p20V_27C
 CORNERS = tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C
 
-.PHONY: test wakeup signoff results review review-seeds review-vntol review-rewake tank-loss layout core-png clean
+.PHONY: test wakeup signoff results review review-seeds review-vntol review-rewake tank-loss layout core-png model duty-cycle clean
 
 test:
 	tclsh tests/all.tcl
@@ -44,6 +44,17 @@ layout:
 	grep -q '^magic_drc_total = ' build/layout/core.log || { tail -20 build/layout/core.log; exit 1; }
 	grep -E '^(wire_|core size|magic_drc)' build/layout/core.log
 	klayout -b -r layout/extblock.py -rd gds=build/layout/core.gds
+
+# the envelope model, compiled by OpenVAF for ngspice
+model: build/model/tinstart.osdi
+
+build/model/tinstart.osdi: model/tinstart.va
+	mkdir -p build/model
+	openvaf model/tinstart.va -o $@
+
+# the model fitted at tt by the last whole run, through 100 wake-ups
+duty-cycle: model
+	tclsh tools/duty_cycle.tcl build/signoff/tinstart/spec/model/$(TYPICAL)/model_card.sp build/duty_cycle
 
 core-png: layout
 	klayout -zz -r doc/core_layout.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png

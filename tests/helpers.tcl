@@ -110,3 +110,38 @@ proc mismatches {figures expectations} {
     }
     return $errors
 }
+
+# ngspice raw file of real vectors, the first one time
+proc write_raw {path format names columns} {
+    set points [llength [lindex $columns 0]]
+    set header "Title: synthetic oscillation\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+    append header "No. Variables: [llength $names]\nNo. Points: $points\nVariables:\n"
+    set index 0
+    foreach name $names {
+        append header "\t$index\t$name\t[expr {$index ? "voltage" : "time"}]\n"
+        incr index
+    }
+
+    set channel [open $path wb]
+    if {$format eq "binary"} {
+        puts -nonewline $channel "${header}Binary:\n"
+        set flat {}
+        for {set point 0} {$point < $points} {incr point} {
+            foreach column $columns {
+                lappend flat [lindex $column $point]
+            }
+        }
+        puts -nonewline $channel [binary format q* $flat]
+    } else {
+        puts -nonewline $channel "${header}Values:\n"
+        for {set point 0} {$point < $points} {incr point} {
+            set prefix " $point"
+            foreach column $columns {
+                puts $channel [format "%s\t%.15e" $prefix [lindex $column $point]]
+                set prefix ""
+            }
+            puts $channel ""
+        }
+    }
+    close $channel
+}

@@ -1,5 +1,6 @@
-# writes the README's results tables, in markdown, from the run folders of a
-# whole signoff run: tclsh tools/results_table.tcl build/signoff
+# writes the results tables, in markdown for the README or reStructuredText for
+# the datasheet, from the run folders of a whole signoff run:
+# tclsh tools/results_table.tcl build/signoff ?markdown|rst?
 
 # configuration, its files, and its corners in column order
 set configurations {
@@ -65,8 +66,6 @@ proc read_figures {folder} {
     return $figures
 }
 
-# run folders of one bench at one corner: the corner's own, or one per
-# combination of a row's at key, or one per mismatch sample
 # run folders of one bench at one corner: the corner's own, one per mismatch
 # sample, or one per case of a row's at key, given as {key values}
 proc folders {run bench corner kind {cases {}}} {
@@ -109,6 +108,9 @@ proc values {run figure corner kind {cases {}}} {
 # extracted when the bench's netlist holds the core as Magic extracted it
 proc source_of {run figure corners} {
     lassign [split $figure .] bench
+    if {$bench eq "model"} {
+        return model
+    }
     set seen {}
     foreach folder [glob -nocomplain -types d -directory [file join $run spec $bench] *] {
         set path [file join $folder cells.spice]
@@ -127,30 +129,53 @@ proc source_of {run figure corners} {
     return [lindex [lsort -unique $seen] 0]
 }
 
-proc cell {row run corner} {
+# a row's values at one corner: every sample or case, none where it does not run
+proc row_values {row run corner} {
     set figure [dict get $row figure]
     if {[dict exists $row corners] && [string first \"$corner\" [dict get $row corners]] < 0} {
+        return {}
+    }
+    if {[dict exists $row samples]} {
+        return [values $run $figure $corner samples]
+    }
+    if {[dict exists $row at]} {
+        return [values $run $figure $corner at [cases $row]]
+    }
+    return [values $run $figure $corner plain]
+}
+
+proc cell {row run corner} {
+    set values [row_values $row $run $corner]
+    if {[llength $values] == 0} {
         return "not run"
     }
     if {[dict exists $row samples]} {
-        set values [values $run $figure $corner samples]
-        if {[llength $values] == 0} {
-            return "not run"
-        }
         return [format "%.4g to %.4g (%d samples)" [tcl::mathfunc::min {*}$values] \
             [tcl::mathfunc::max {*}$values] [llength $values]]
-    }
-    if {[dict exists $row at]} {
-        set values [values $run $figure $corner at [cases $row]]
-    } else {
-        set values [values $run $figure $corner plain]
-    }
-    if {[llength $values] == 0} {
-        return "not run"
     }
     # the worst against the row's bound, for a row that runs several cases
     set worst [expr {[dict exists $row max] ? [tcl::mathfunc::max {*}$values] : [tcl::mathfunc::min {*}$values]}]
     return [format %.4g $worst][expr {[llength $values] > 1 ? " (worst of [llength $values])" : ""}]
+}
+
+# least distance to a bound over every corner, sample and case; negative when unmet
+proc margin {row run corners} {
+    set values {}
+    foreach corner $corners {
+        lappend values {*}[row_values $row $run $corner]
+    }
+    if {[llength $values] == 0} {
+        return ""
+    }
+    set distances {}
+    if {[dict exists $row min]} {
+        lappend distances [expr {[tcl::mathfunc::min {*}$values] - [dict get $row min]}]
+    }
+    if {[dict exists $row max]} {
+        lappend distances [expr {[dict get $row max] - [tcl::mathfunc::max {*}$values]}]
+    }
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    return "[format %.3g [tcl::mathfunc::min {*}$distances]]$unit"
 }
 
 proc limit {row} {
@@ -172,37 +197,62 @@ proc limit {row} {
     return $text
 }
 
-proc table {name files corners run} {
+proc table {name files corners run format} {
     if {![file isdirectory [file join $run spec]]} {
         error "no run folder at $run"
     }
-    puts "| $name row | limit | [join $corners { | }] | source |"
-    puts "|---|---|[string repeat ---| [llength $corners]]---|"
+    set header [list "$name row" limit {*}$corners margin source]
+    set lines {}
     foreach row [read_rows $files] {
-        set cells [lmap corner $corners {cell $row $run $corner}]
-        puts "| [dict get $row name] | [limit $row] | [join $cells { | }] | [source_of $run [dict get $row figure] $corners] |"
+        lappend lines [list [dict get $row name] [limit $row] \
+            {*}[lmap corner $corners {cell $row $run $corner}] \
+            [margin $row $run $corners] [source_of $run [dict get $row figure] $corners]]
+    }
+    write_table $format $header $lines
+}
+
+proc write_table {format header lines} {
+    if {$format eq "rst"} {
+        puts ".. list-table::"
+        puts "   :header-rows: 1"
+        puts ""
+        foreach line [list $header {*}$lines] {
+            set first "   * -"
+            foreach item $line {
+                puts "$first [expr {$item eq "" ? "\\" : $item}]"
+                set first "     -"
+            }
+        }
+    } else {
+        puts "| [join $header { | }] |"
+        puts "|[string repeat ---| [llength $header]]"
+        foreach line $lines {
+            puts "| [join $line { | }] |"
+        }
     }
     puts ""
 }
 
-proc main {root} {
+proc main {root {format markdown}} {
+    if {$format ni {markdown rst}} {
+        error "format is markdown or rst, not $format"
+    }
     foreach {name files corners} $::configurations {
-        table $name $files $corners [file join $root $name]
+        table $name $files $corners [file join $root $name] $format
     }
     set run [file join $root tinstart]
     set corners [lindex $::configurations 2]
-    puts "| figure | [join $corners { | }] |"
-    puts "|---|[string repeat ---| [llength $corners]]"
+    set lines {}
     foreach figure $::reported {
-        set cells [lmap corner $corners {
+        lappend lines [list $figure {*}[lmap corner $corners {
             set values [values $run $figure $corner plain]
             expr {[llength $values] ? [format %.4g [lindex $values 0]] : "not run"}
-        }]
-        puts "| $figure | [join $cells { | }] |"
+        }]]
     }
+    write_table $format [list figure {*}$corners] $lines
 }
 
-if {[catch {main [lindex $argv 0]} message]} {
+if {[catch {main {*}$argv} message]} {
     puts stderr "results_table: $message"
     exit 1
 }

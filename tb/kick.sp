@@ -1,0 +1,35 @@
+tinstart bias blocks alone, tail current after the enable edge
+vsupply vdd 0 {vdd}
+xref vdd 0 awake sleep iref bias_ref
+xmirror vdd 0 en ena enb sleep awake iref vtail vbuf bias_mirror
+
+* tail device copy, drain held near the pair's common source
+xtail tail vtail 0 0 sg13_lv_nmos w=64u l=2u ng=16 as=13p ad=12.2p ps=77.1u pd=69.1u
+vtailmeter common tail 0
+vcommon common 0 {vdd/2}
+
+* buffer sinks on vbuf, inputs at the tank's common mode
+xbuffer vdd vdd vbuf outp outn vdd 0 buffer
+xloadp outp 0 cap_cmim w=8.1u l=8.1u
+xloadn outn 0 cap_cmim w=8.1u l=8.1u
+
+* bias wire loads, as in the top
+cwvtail vtail 0 25f
+cwvbuf vbuf 0 25f
+cwiref iref 0 10f
+cwena ena 0 15f
+cwenb enb 0 10f
+cwsleep sleep 0 20f
+cwawake awake 0 10f
+
+* enable edge at 10 ns
+ven enable 0 pwl(0 0 10n 0 10.1n {vdd})
+ren enable en 1k
+
+.control
+save i(vtailmeter) i(vsupply)
+tran 10p 200n 0 50p
+write kick.raw i(vtailmeter) i(vsupply)
+.endc
+
+.end
