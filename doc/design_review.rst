@@ -52,14 +52,17 @@ First review
    * - 4
      - The envelope model has no power-down state.
      - serious
-     - The model is not built yet.
-     - Not run yet. Listed in signoff/pending.
+     - The model's power-down state holds the envelope at the seed, and its enable is a smooth
+       step with no events (model/tinstart.va, datasheet).
+     - model bench at every corner in ``signoff run``, held to 15 % by the model row. The model's
+       wake-up is within MODEL_ERRORS of the transistors' in the whole run named in the README.
    * - 5
      - The band had no margin at the supply and temperature crossings.
      - serious
      - Typical targets of 2.68 GHz (code 0) and 2.22 GHz (code 7).
-     - Band at the three corners in ``signoff run``. The crossing runs are not run yet and are
-       listed in signoff/pending.
+     - Band at the three corners in ``signoff run``, and at the six crossings once (third
+       review, Crossings). The two passive crossings and ff, 1.32 V, -40 C are rows of
+       signoff/crossings.toml.
    * - 6
      - Varactor oxide at the ends of the vtune range.
      - moderate

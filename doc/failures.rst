@@ -202,3 +202,52 @@ stopped with 'timestep too small' at xcore.tail or iref during the kick, with
 the first RF devices in the core. The cause was not isolated. With the
 circuit as it is now, the 90 samples at tt, ss and ff all run
 (``signoff sim signoff/tinstart.toml bias --samples 30`` at each corner).
+
+Envelope model with no operating point
+--------------------------------------
+
+The first build of the envelope model stopped every run at its operating
+point with NaN on its outputs (tb/model_envelope.sp at tt, by hand). The smooth
+step of en divided by the supply voltage, which is zero at the solver's first
+guess. The step now has a fixed width of 50 mV.
+
+Tail shape with too slow a second step
+--------------------------------------
+
+The first tail shape in the model bench was the pre-charge plus three equal lags
+for the reference and bypass step, with the overshoot as a lag on that step.
+Fitted to the bias blocks alone it left 3 to 4 % rms error, because the bypass
+step arrives after some 10 ns and rises within 3 ns, which three lags cannot
+give. A tanh step at a fitted delay, with the overshoot decaying from it, fits
+within 0.6 to 1.9 % at tt, ss and ff, and the model's wake-up comes within
+2.1 % of the transistors' at every corner.
+
+Held-current run stopping at the slow corner
+--------------------------------------------
+
+The model bench's core run at 0.7 times the settled tail current stopped at
+0.27 ps with 'timestep too small' at ss (``signoff sim signoff/tinstart.toml
+model``), where the same deck at the settled current ran. Every held run now
+starts from the settled current's operating point and steps its current at
+0.5 ns, before the seed at 2 ns.
+
+Fit failing on the replica fault
+--------------------------------
+
+Under the replica fault the kick bench's post script stopped at ss with a
+domain error, because a simplex step overflowed exp() in the tail shape. The
+fault was caught, but by a crash. An overflowing step now counts as a poor
+point, and the bench prints a rise time of 21.7 ns there against the 8 ns row.
+
+Reference start-up node driven below ground
+-------------------------------------------
+
+The reliability run at ff (``make stress``, schematic core) found the gate of
+the reference's injector at -0.36 V just after each enable edge, which put
+1.66 V across its gate and drain, over the 1.5 V rule and the kit's 1.6 V. The
+weak pull-up of that node was a long pmos switched at its gate, and the
+channel charge it took when it turned on was drawn partly from the node. It is
+now switched at its drain by a short device, with the long device always on,
+and the node stays above -0.02 V. The charge held by the long device now lifts
+the node at each edge, so the reference starts some 5 ns sooner at tt and the
+tail's overshoot at ss is smaller (kick bench, tail against time).

@@ -55,8 +55,13 @@ xout iref vgp vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68
 * 7 ua against the pull-up's fraction of a microampere and holds the
 * injector fully off; a partly-on injector adds a current that mismatch moves
 xsense sense vgn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* weak pull-up, a fraction of a microampere
-xpull sense enb vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* weak pull-up, a fraction of a microampere, switched at its drain end. the
+* long device stays on, because switched at its gate its channel charge was
+* drawn from sense and took it to -0.36 V at ff (gate-drain 1.66 V on xinject).
+* the charge now on pullmid lifts sense at each enable edge, which starts the
+* reference sooner
+xpull pullmid vss vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpullsw sense enb pullmid vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xinject vgp sense vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-down

@@ -19,6 +19,10 @@ set reported {
     tune.range_code0_mhz tune.range_code7_mhz tune.step_mhz tune.varactor_vgb_peak_v
     codes.max_step_mhz
     phase_noise.ql phase_noise.noise_factor phase_noise.amp_mv
+    model.wakeup_ns model.wakeup_transistor_ns model.tail_ma model.share model.tau_rise_ns
+    model.delay_ns model.width_ns model.kick model.tau_kick_ns model.tail_fit_rms_pct
+    model.decay_per_ns model.growth_per_ns model.growth_low_per_ns model.gain model.gain_power
+    model.limit_v model.limit_power model.freq_ghz
 }
 
 # [[spec]] blocks of a configuration's files, key = value lines only

@@ -1,0 +1,175 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set folder [file join [scratch] stress]
+file delete -force $folder
+file mkdir $folder
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# one cell under the bench, an nmos and a pmos on an internal node
+set netlist [write_file [file join $folder cell.sp] {.subckt cell in out vdd vss
+xn mid in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp mid in vdd vdd sg13_lv_pmos w=4u l=0.13u
++ ng=1
+r1 mid out 1k
+.ends
+}]
+set deck [write_file [file join $folder bench.sp] {synthetic stress bench
+.include cell.sp
+vsupply vdd 0 1.2
+xdut en out vdd 0 cell
+xdrv code0 code1 vdd 0 cell
+.control
+save all
+.endc
+.end
+}]
+
+proc kit_file {name vgs_nmos_rf} {
+    write_file [file join $::folder $name] [string map [list @RF@ $vgs_nmos_rf] {* Maximum drain-source voltage:         1.5
+.model sg13g2_lv_nmos_psp psp103va type = +1
++ SWSOA = 'SWSOA'
++ VGS_MAX = 1.6 VGD_MAX = 1.6 VGB_MAX = 1.6
++ VDS_MAX = 1.6 VDB_MAX = 1.6 VSB_MAX = 1.6
+.model sg13g2_lv_nmos_psp_rf pspnqs103va type = +1
++ VGS_MAX = @RF@ VGD_MAX = 1.6 VGB_MAX = 1.6
++ VDS_MAX = 1.6 VDB_MAX = 1.6 VSB_MAX = 1.6
+* Maximum drain-source voltage:         1.5
+.model sg13g2_lv_pmos_psp psp103va type = -1
++ VGS_MAX = 1.6 VGD_MAX = 1.6 VGB_MAX = 1.6
++ VDS_MAX = 1.6 VDB_MAX = 1.6 VSB_MAX = 1.6
+}]
+}
+set kit [kit_file kit.lib 1.6]
+
+# 100 ns in 1 ns steps with enable at 10 ns. The gate peaks at 1.7 V at 20 ns,
+# in the wake-up window, and the internal node at 1.55 V at 90 ns, in the steady window
+proc waves {names} {
+    set columns {}
+    foreach name $names {
+        set column {}
+        for {set step 0} {$step <= 100} {incr step} {
+            switch -- $name {
+                time {lappend column [expr {$step * 1e-9}]}
+                v(en) {lappend column [expr {$step == 20 ? 1.7 : $step >= 10 ? 1.0 : 0.0}]}
+                v(xdut.mid) {lappend column [expr {$step == 90 ? 1.55 : 0.5}]}
+                v(vdd) - v(code0) - v(code1) {lappend column 1.2}
+                default {lappend column 0.3}
+            }
+        }
+        lappend columns $column
+    }
+    return $columns
+}
+
+proc stage_raw {name names} {
+    set run [file join $::folder $name]
+    file delete -force $run
+    file mkdir $run
+    write_raw [file join $run stress.raw] binary $names [waves $names]
+    return $run
+}
+
+set names {time v(en) v(out) v(vdd) v(xdut.mid) v(code0) v(code1) v(xdrv.mid) v(vtune) v(code2)}
+set options [list -netlists [list $netlist] -deck $deck -kit $kit]
+
+proc table_row {run window device} {
+    set channel [open [file join $run stress.md] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set section [lsearch -exact $lines "## $window"]
+    foreach line [lrange $lines $section end] {
+        if {[string match "| cell | $device |*" $line]} {
+            return [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        }
+    }
+    return {}
+}
+
+test stress-1.1 "figures of both windows" -body {
+    set run [stage_raw clean $names]
+    lassign [post stress.tcl $run {*}$options] status output
+    list $status [mismatches [figures $output] {
+        wakeup_worst_v 1.7 1e-9 wakeup_over_rule 1 0 wakeup_over_kit 1 0
+        steady_worst_v 1.55 1e-9 steady_over_rule 1 0 steady_over_kit 1 0 devices 4 0
+    }]
+} -result {0 {}}
+
+test stress-1.2 "wake-up row of the nmos, gate over both limits" -body {
+    table_row [file join $folder clean] Wake-up xn
+} -result {cell xn sg13_lv_nmos 2u/0.13u 2 1.700 1.200 1.700 0.500 0.500 0.000 {1.700 (Vgs)} {Vgs +0.200, Vgb +0.200} {VGS_MAX +0.100, VGB_MAX +0.100}}
+
+test stress-1.3 "steady row of the nmos, drain over 1.5 V and the rating, under VDS_MAX" -body {
+    table_row [file join $folder clean] "Steady oscillation" xn
+} -result {cell xn sg13_lv_nmos 2u/0.13u 2 1.000 0.550 1.000 1.550 1.550 0.000 {1.550 (Vds)} {Vds +0.050, Vdb +0.050} {Vds rating +0.050}}
+
+test stress-1.4 "pmos source and bulk on the supply, continuation card read" -body {
+    table_row [file join $folder clean] "Steady oscillation" xp
+} -result {cell xp sg13_lv_pmos 4u/0.13u 1 0.200 0.550 0.200 0.700 0.700 0.000 {0.700 (Vds)} {} {}}
+
+test stress-1.5 "an explicit edge moves the wake-up window past the gate's peak" -body {
+    set run [stage_raw edge $names]
+    lassign [post stress.tcl $run {*}$options -edge 30e-9] status output
+    list $status [dict get [figures $output] wakeup_worst_v]
+} -result {0 1.2}
+
+test stress-2.1 "a device node absent from the raw file fails the run" -body {
+    set run [stage_raw missing [lsearch -all -inline -not -exact $names v(xdrv.mid)]]
+    lassign [post stress.tcl $run {*}$options] status output
+    list $status [string match "*xdrv.xn d v(xdrv.mid)*" $output] [file exists [file join $run stress.md]]
+} -result {1 1 0}
+
+test stress-2.2 "the supply is read from the raw file, not assumed" -body {
+    set run [stage_raw no_supply [lsearch -all -inline -not -exact $names v(vdd)]]
+    lassign [post stress.tcl $run {*}$options] status output
+    list $status [string match "*xdut.xp s v(vdd)*" $output]
+} -result {1 1}
+
+test stress-2.3 "model cards of one type that disagree" -body {
+    set run [stage_raw disagree $names]
+    lassign [post stress.tcl $run {*}[lrange $options 0 end-1] [kit_file other.lib 1.5]] status output
+    list $status [string match "*different VGS_MAX*" $output]
+} -result {1 1}
+
+test stress-2.4 "a run whose cells are not the schematics" -body {
+    set run [stage_raw extracted $names]
+    write_file [file join $run cells.spice] ".subckt cell in out vdd vss\nxm1 mid in vss vss sg13_lv_nmos w=2u l=0.13u\n.ends\n"
+    lassign [post stress.tcl $run {*}$options] status output
+    list $status [string match "*cell has no device xn*--schematic*" $output]
+} -result {1 1}
+
+proc deck_saves {path} {
+    set channel [open $path r]
+    set saved {}
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^save\s+(.*)$} $line -> nodes]} {
+            lappend saved {*}$nodes
+        }
+    }
+    close $channel
+    return $saved
+}
+
+test stress-3.1 "the deck saves each node that a device touches, once" -body {
+    set listed [regexp -all -inline {v\([^)]*\)} [exec [info nameofexecutable] [file join $tools stress.tcl] nodes]]
+    set saved [deck_saves [file join $root tb stress.sp]]
+    list [expr {[lsort $listed] eq [lsort $saved]}] [expr {[llength $saved] == [llength [lsort -unique $saved]]}]
+} -result {1 1}
+
+testConstraint kit [expr {[info exists env(PDK_ROOT)] &&
+    [file exists [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_moslv_parm.lib]]}]
+
+test stress-3.2 "the kit's limits as its file gives them" -constraints kit -body {
+    source [file join $tools stress.tcl]
+    set limits [stress::kit_limits [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_moslv_parm.lib]]
+    lmap type {sg13_lv_nmos sg13_lv_pmos} {
+        list [dict get $limits $type limits] [dict get $limits $type rated]
+    }
+} -result {{{gs 1.6 gd 1.6 gb 1.6 ds 1.6 db 1.6 sb 1.6} 1.5} {{gs 1.6 gd 1.6 gb 1.6 ds 1.6 db 1.6 sb 1.6} 1.5}}
+
+cleanupTests

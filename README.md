@@ -7,7 +7,9 @@ drives the gate of the opposite device, so the gates swing about vdd and above i
 kick pre-charges the tail at the enable edge, and the oscillator wakes up to a settled,
 on-frequency swing in under 200 ns at every corner. The core (pair, tail, bank, varactor and
 switches) is drawn in Magic Tcl and simulated extracted. The macro has one enable pin, a 3-bit coarse
-capacitor code and a fine tuning voltage, and runs from 1.08 to 1.32 V over -40 to 85 C.
+capacitor code and a fine tuning voltage, and runs from 1.08 to 1.32 V over -40 to 85 C. An
+envelope model in Verilog-A, fitted from block runs at each corner, follows the wake-up of the
+transistors. The datasheet is doc/datasheet.rst.
 
 ```
                       vdd (lower terminals of all four windings)
@@ -230,12 +232,40 @@ signoff/, and prints signoff/pending.
 | tb/pushing.sp | code 3 at vdd 1.14 and 1.26 V, vtune held at 0.6 V |
 | tb/core_swing.sp | the core alone with both transformers, tail from a mirror diode at 146 uA, code 7 |
 | tb/tank_ac.sp | open-loop tank resistance, for `make tank-loss` only |
+| tb/kick.sp | bias_ref and bias_mirror alone with a copy of the tail device, from power-down; tail current against time and its fitted shape |
+| tools/model_bench.tcl | command bench model: tb/kick.sp, tb/model_core.sp at held tail currents, the fit, tb/model_envelope.sp on the model, tb/model_wakeup.sp on the transistors, and the wake-up error |
+| tb/supply_split.sp | supply current of each block, for `make supply-split` only |
+| tb/tune_curves.sp | all eight codes against vtune at tt, for `make tune-curves` only |
+| tb/stress.sp | every device's peak terminal voltages over a wake-up at ff, for `make stress` only |
 
 The Tcl measurements in tools/ (raw file reader, port L and Q from Z, wake-up and frequency
-settling from a transient, tone frequency and amplitude over a window) are product code, tested by
-`make test`. The design-review runs that are too long for every landing are make targets
-(`make review`, `make tank-loss`), and their results are recorded in doc/design_review.rst.
+settling from a transient, tone frequency and amplitude over a window, and the model's fit of the
+tail shape, growth, ring-down and swing) are product code, tested by `make test`. The design-review
+runs that are too long for every landing are make targets (`make review`, `make tank-loss`), and
+their results are recorded in doc/design_review.rst. The datasheet's records are make targets too
+(`make duty-cycle`, `make supply-split`, `make tune-curves`, `make stress`, `make pushing-split`),
+and `make plots` and `make datasheet-tables` draw its plots and tables from the last whole run.
 Design failures are kept in doc/failures.rst.
+
+## Envelope model
+
+model/tinstart.va is compiled by OpenVAF into build/model/tinstart.osdi (`make model`, never
+committed), which the sign-off configuration loads. It has no events. en enters through a smooth
+step, and in power-down the envelope is held at the seed, so the model has an operating point
+there. The tail current is a fitted shape against the time since the enable edge, and the
+envelope's logarithm follows the tank's loss against a current-limited pair. Its pins carry
+A(t) sin(2 pi f t) on dp and dn, so the wake-up measurement reads model and transistors alike.
+The model bench fits the constants at each corner from the bias blocks alone and from the core
+and tank at held tail currents, then compares the model's wake-up with the transistors'. The
+equations and the fit are in the datasheet.
+
+## Faults
+
+| fault | slip | fails |
+|---|---|---|
+| tests/faults/buffer_bias_from_supply.patch | the buffer bias resistor taken from vdd, so a current flows in power-down | sleep |
+| tests/faults/replica_phase_cut_short.patch | the replica phase's delay resistor ten times too short, so the tail starts late and the model's fitted tail shape moves | kick_rise |
+| tests/faults/pair_strip_loop_short.patch | layout/core.tcl's loop over the pair's strips stopping one short, so a drain of xm2 is left on a net of its own | lvs (tinstart_core) |
 
 The sign-off options are trapezoidal integration, reltol 1e-3, trtol 50 and the KLU solver (the
 phase-noise deck returns to the sparse solver, which .noise needs). doc/design_review.rst compares
