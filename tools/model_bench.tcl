@@ -172,16 +172,8 @@ proc model_bench::main {} {
     set raw [model_bench::simulate model_envelope.sp model_envelope [list $card] 0]
     lassign [model_bench::wakeup $raw v(dp) v(dn)] wakeup amplitude
 
-    set figures [list \
-        tail_ma [expr {1e3 * [dict get $bias tail]}] \
-        rise_ns [expr {1e9 * [dict get $bias rise]}] \
-        share [dict get $bias share] \
-        tau_rise_ns [expr {1e9 * [dict get $bias tau_rise]}] \
-        delay_ns [expr {1e9 * [dict get $bias delay]}] \
-        width_ns [expr {1e9 * [dict get $bias width]}] \
-        kick [dict get $bias kick] \
-        tau_kick_ns [expr {1e9 * [dict get $bias tau_kick]}] \
-        tail_fit_rms_pct [expr {100 * [dict get $bias rms]}] \
+    set figures [model_fit::bias_figures $bias]
+    lappend figures \
         decay_per_ns [expr {1e-9 * [dict get $core decay]}] \
         growth_per_ns [expr {1e-9 * [lindex [dict get $core growths] 0]}] \
         growth_low_per_ns [expr {1e-9 * [lindex [dict get $core growths] 1]}] \
@@ -191,7 +183,7 @@ proc model_bench::main {} {
         limit_power [dict get $core limit_power] \
         freq_ghz [expr {1e-9 * [dict get $core freq]}] \
         amp_mv [expr {1e3 * $amplitude}] \
-        wakeup_ns [expr {1e9 * $wakeup}]]
+        wakeup_ns [expr {1e9 * $wakeup}]
 
     set raw [model_bench::simulate model_wakeup.sp model_wakeup {}]
     lassign [model_bench::wakeup $raw v(xdut.dp) v(xdut.dn)] measured measured_amplitude

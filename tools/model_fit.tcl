@@ -346,3 +346,18 @@ proc model_fit::bias_run {path edge {settled_from 180e-9} {settled_to 200e-9}} {
     dict set params rest [expr {$settled - [dict get $params tail]}]
     return $params
 }
+
+# the bias run's fitted constants as figures, name value pairs
+proc model_fit::bias_figures {bias} {
+    list \
+        tail_ma [expr {1e3 * [dict get $bias tail]}] \
+        rise_ns [expr {1e9 * [dict get $bias rise]}] \
+        share [dict get $bias share] \
+        tau_rise_ns [expr {1e9 * [dict get $bias tau_rise]}] \
+        delay_ns [expr {1e9 * [dict get $bias delay]}] \
+        width_ns [expr {1e9 * [dict get $bias width]}] \
+        kick [dict get $bias kick] \
+        tau_kick_ns [expr {1e9 * [dict get $bias tau_kick]}] \
+        tail_fit_rms_pct [expr {100 * [dict get $bias rms]}] \
+        idd_rest_ma [expr {1e3 * [dict get $bias rest]}]
+}
