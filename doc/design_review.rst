@@ -55,7 +55,8 @@ First review
      - The model's power-down state holds the envelope at the seed, and its enable is a smooth
        step with no events (model/tinstart.va, datasheet).
      - model bench at every corner in ``signoff run``, held to 15 % by the model row. The model's
-       wake-up is within MODEL_ERRORS of the transistors' in the whole run named in the README.
+       wake-up is within 2.1, 7.9 and 3.5 % of the transistors' at tt, ss and ff in the whole run
+       named in the README.
    * - 5
      - The band had no margin at the supply and temperature crossings.
      - serious

@@ -250,4 +250,9 @@ channel charge it took when it turned on was drawn partly from the node. It is
 now switched at its drain by a short device, with the long device always on,
 and the node stays above -0.02 V. The charge held by the long device now lifts
 the node at each edge, so the reference starts some 5 ns sooner at tt and the
-tail's overshoot at ss is smaller (kick bench, tail against time).
+tail's overshoot at ss is smaller (kick bench, tail against time). The wake-up
+fell from 22.5, 37.6 and 15.6 ns to 14.9, 21.3 and 13.7 ns at tt, ss and ff
+(whole runs of .ci/run before and after). The pushing bench, which starts
+enabled, now reaches its operating point only through ngspice's transient
+fallback, which signoff notes. The pull-up's middle node is held only by two
+weakly conducting devices there. Its figure moved from 185.6 to 185.2 MHz/V.

@@ -247,10 +247,11 @@ proc plot_band {png run} {
 # wake-up envelopes
 
 # every set is {title raw positive negative}, drawn in the colour of its
-# corner, transistors solid and model dashed, over the wake-up limit from
-# the start of the run
+# corner, transistors solid and model dashed, over the first 60 ns, where
+# the start-up and settling lie, with the wake-up limit in the title
 proc plot_wakeup {png transistor_sets {model_sets {}}} {
-    set span [spec_limit [file join $::root signoff tinstart.limits.toml] wakeup max]
+    set limit [spec_limit [file join $::root signoff tinstart.limits.toml] wakeup max]
+    set span 60
     set script {}
     set plots {}
     set index 0
@@ -277,7 +278,7 @@ proc plot_wakeup {png transistor_sets {model_sets {}}} {
             incr index
         }
     }
-    append script "set title \"Wake-up envelope, v(dp) - v(dn) peaks\"\n"
+    append script "set title \"Wake-up envelope, v(dp) - v(dn) peaks, limit $limit ns\"\n"
     append script "set xlabel \"time (ns)\"\nset ylabel \"amplitude (mV)\"\n"
     append script "set xrange \[0:$span\]\nset yrange \[1e-3:*\]\n"
     append script "set logscale y\nset format y \"%g\"\nset grid\nset key bottom right\n"

@@ -35,101 +35,123 @@ transistors. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 29c1b1f on
+Every figure below comes from one run: `.ci/run` on a clean clone of commit e813ae2 on
 2026-12-25, which ran `signoff run` whole on signoff/crossings.toml, signoff/tinstart.toml and
 signoff/tinstart_core.toml. The tables were written by `make results` (tools/results_table.tcl)
 from that run's folders. "extracted" marks a bench whose netlist held the core as Magic extracted
 it from the drawn layout, with the other blocks, which are not drawn, as schematics. signoff's own
 table calls these rows "met on the schematic", and notes that xfmr, bias_ref, bias_mirror and
 buffer were simulated from their netlists with no layout extracted. "layout" marks the
-project's own measurements on the drawn GDS. A row that runs several cases (rewake) shows the
-worst of them, and "not run" marks a corner at which the row's bench does not run.
+project's own measurements on the drawn GDS, and "model" the envelope model against the
+extracted transistors. A row that runs several cases (rewake) shows the worst of them, "not run"
+marks a corner at which the row's bench does not run, and the margin is the least distance to the
+limit over every corner, sample and case. The model.* figures are the model's fitted constants.
 
-The verdicts were SIGNOFF PASS for crossings and for tinstart_core, and SIGNOFF OPEN for
-tinstart, where only the model row failed, as signoff/pending lists. The stretch figure of
-pushing is unmet; phase noise, the other stretch figure, is met.
+The verdicts were SIGNOFF PASS for all three configurations, with both circuit faults and the
+layout fault caught. The stretch figure of pushing is unmet and stays in signoff/pending; phase
+noise, the other stretch figure, is met.
 
-| tinstart row | limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | source |
-|---|---|---|---|---|---|
-| wakeup | at most 200 ns | 22.54 | 37.62 | 15.56 | extracted |
-| band_high | at least 2.52 GHz | 2.689 | 2.721 | 2.657 | extracted |
-| band_low | at most 2.36 GHz | 2.195 | 2.148 | 2.222 | extracted |
-| swing_code0 | at least 400 mV | 940.2 | 693.5 | 1137 | extracted |
-| swing_code7 | at least 400 mV | 759.8 | 488.6 | 983.6 | extracted |
-| sleep | at most 2 uA | 0.04963 | 0.0006035 | 1.462 | extracted |
-| power | at most 8 mW, at tt_1p20V_27C only | 3.101 | not run | not run | extracted |
-| bias | at least 6.0 mS, at most 10.0 mS | 7.913 | 6.706 | 9.062 | extracted |
-| bias_mismatch | at least 6.0 mS, at most 10.0 mS, at tt_1p20V_27C only | 7.556 to 8.23 (30 samples) | not run | not run | extracted |
-| model | at most 15 % | not run | not run | not run | not built |
-| function | at least 300 mV | 578.2 | 369.7 | 739.1 | extracted |
-| function_codes | at least 5 MHz, at tt_1p20V_27C only | 55.2 | not run | not run | extracted |
-| startup_enable | at least 1 uA | 214.4 | 147.7 | 289 | schematic |
-| startup_ramp | at least 1 uA | 216 | 147.3 | 287.5 | schematic |
-| tank_q_drain | at least 9.8, at most 10.2, at tt_1p20V_27C only | 10 | not run | not run | schematic |
-| tank_q_gate | at least 9.8, at most 10.2, at tt_1p20V_27C only | 10 | not run | not run | schematic |
-| tank_srf_drain | at least 8 GHz, at tt_1p20V_27C only | 9.759 | not run | not run | schematic |
-| tank_srf_gate | at least 8 GHz, at tt_1p20V_27C only | 9.776 | not run | not run | schematic |
-| phase_noise | at most -108 dBc/Hz (stretch) | -114.9 | -113.6 | -115.4 | extracted |
-| pushing | at most 40 MHz/V, at tt_1p20V_27C only (stretch) | 185.6 | not run | not run | extracted |
-| rewake | at most 200 ns | 24.91 (worst of 4) | 38.17 (worst of 4) | 26.04 (worst of 4) | extracted |
-| rewake_glitch | at most 200 ns, at tt_1p20V_27C, ss_1p08V_m40C only | 0 (worst of 3) | 20.55 (worst of 3) | not run | extracted |
-| on_frequency | at most 200 ns | 40.66 | 50.87 | 19.66 | extracted |
-| fine_range | at least 80 MHz | 116.2 | 115.4 | 103.6 | extracted |
-| fine_slope | at least 1 MHz | 10.72 | 8.47 | 12.37 | extracted |
-| varactor_oxide | at most 1.5 V | 1.324 | 1.188 | 1.45 | extracted |
-| pair_oxide_gs | at most 1.5 V | 0.858 | 0.7066 | 1.053 | extracted |
-| bank_oxide | at most 1.5 V | 1.229 | 1.1 | 1.359 | extracted |
-| function_code0 | at least 300 mV | 613.1 | 391.5 | 799 | extracted |
-| tune_settle | at most 50 ns | 18.76 | 18.03 | 20.01 | extracted |
-| bias_mismatch_slow | at least 6.0 mS, at most 10.0 mS, at ss_1p08V_m40C only | not run | 6.296 to 7.056 (30 samples) | not run | extracted |
-| bias_mismatch_fast | at least 6.0 mS, at most 10.0 mS, at ff_1p32V_85C only | not run | not run | 8.721 to 9.365 (30 samples) | extracted |
-| pair_oxide_gd | at most 1.5 V | 0.8367 | 0.6284 | 1.035 | extracted |
+| tinstart row | limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | margin | source |
+|---|---|---|---|---|---|---|
+| wakeup | at most 200 ns | 14.91 | 21.3 | 13.7 | 179 ns | extracted |
+| band_high | at least 2.52 GHz | 2.689 | 2.721 | 2.657 | 0.137 GHz | extracted |
+| band_low | at most 2.36 GHz | 2.195 | 2.148 | 2.222 | 0.138 GHz | extracted |
+| swing_code0 | at least 400 mV | 940.3 | 692.9 | 1137 | 293 mV | extracted |
+| swing_code7 | at least 400 mV | 759.9 | 488.4 | 983.7 | 88.4 mV | extracted |
+| sleep | at most 2 uA | 0.04983 | 0.0006339 | 1.465 | 0.535 uA | extracted |
+| power | at most 8 mW, at tt_1p20V_27C only | 3.101 | not run | not run | 4.9 mW | extracted |
+| bias | at least 6.0 mS, at most 10.0 mS | 7.913 | 6.706 | 9.061 | 0.706 mS | extracted |
+| bias_mismatch | at least 6.0 mS, at most 10.0 mS, at tt_1p20V_27C only | 7.558 to 8.218 (30 samples) | not run | not run | 1.56 mS | extracted |
+| model | at most 15 % | 2.1 | 7.873 | 3.5 | 7.13 % | model |
+| function | at least 300 mV | 578.2 | 369.7 | 739.1 | 69.7 mV | extracted |
+| function_codes | at least 5 MHz, at tt_1p20V_27C only | 55.2 | not run | not run | 50.2 MHz | extracted |
+| startup_enable | at least 1 uA | 215.7 | 146.8 | 287.5 | 146 uA | schematic |
+| startup_ramp | at least 1 uA | 216 | 147.3 | 287.5 | 146 uA | schematic |
+| tank_q_drain | at least 9.8, at most 10.2, at tt_1p20V_27C only | 10 | not run | not run | 0.199 | schematic |
+| tank_q_gate | at least 9.8, at most 10.2, at tt_1p20V_27C only | 10 | not run | not run | 0.198 | schematic |
+| tank_srf_drain | at least 8 GHz, at tt_1p20V_27C only | 9.759 | not run | not run | 1.76 GHz | schematic |
+| tank_srf_gate | at least 8 GHz, at tt_1p20V_27C only | 9.776 | not run | not run | 1.78 GHz | schematic |
+| phase_noise | at most -108 dBc/Hz (stretch) | -114.9 | -113.5 | -115.4 | 5.53 dBc/Hz | extracted |
+| pushing | at most 40 MHz/V, at tt_1p20V_27C only (stretch) | 185.2 | not run | not run | -145 MHz/V | extracted |
+| rewake | at most 200 ns | 14.6 (worst of 4) | 25.84 (worst of 4) | 23.46 (worst of 4) | 174 ns | extracted |
+| rewake_glitch | at most 200 ns, at tt_1p20V_27C, ss_1p08V_m40C only | 0 (worst of 3) | 20.55 (worst of 3) | not run | 179 ns | extracted |
+| on_frequency | at most 200 ns | 36.08 | 51.34 | 19.23 | 149 ns | extracted |
+| fine_range | at least 80 MHz | 116.2 | 115.4 | 103.6 | 23.6 MHz | extracted |
+| fine_slope | at least 1 MHz | 10.72 | 8.47 | 12.37 | 7.47 MHz | extracted |
+| varactor_oxide | at most 1.5 V | 1.316 | 1.182 | 1.45 | 0.05 V | extracted |
+| pair_oxide_gs | at most 1.5 V | 0.8582 | 0.7007 | 1.053 | 0.447 V | extracted |
+| bank_oxide | at most 1.5 V | 1.229 | 1.1 | 1.359 | 0.141 V | extracted |
+| function_code0 | at least 300 mV | 613.4 | 392 | 799.2 | 92 mV | extracted |
+| tune_settle | at most 50 ns | 18.76 | 18.03 | 20.01 | 30 ns | extracted |
+| bias_mismatch_slow | at least 6.0 mS, at most 10.0 mS, at ss_1p08V_m40C only | not run | 6.294 to 7.038 (30 samples) | not run | 0.294 mS | extracted |
+| bias_mismatch_fast | at least 6.0 mS, at most 10.0 mS, at ff_1p32V_85C only | not run | not run | 8.725 to 9.359 (30 samples) | 0.641 mS | extracted |
+| pair_oxide_gd | at most 1.5 V | 0.8369 | 0.6274 | 1.036 | 0.464 V | extracted |
+| kick_rise | at most 8 ns | 3.709 | 3.973 | 3.531 | 4.03 ns | schematic |
 
-| tinstart_core row | limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | source |
-|---|---|---|---|---|---|
-| core_swing | at least 400 mV | 491.7 | 464.2 | 501.4 | extracted |
-| lub_far | at most 0 um2 | 0 | 0 | 0 | layout |
-| lub_worst | at most 20 um | 7.602 | 7.602 | 7.602 | layout |
-| lub_nplus | at least 1 | 25 | 25 | 25 | layout |
-| lub_ties | at least 1 | 18 | 18 | 18 | layout |
-| wide_space_m1 | at most 0 | 0 | 0 | 0 | layout |
-| wide_space_m2to5 | at most 0 | 0 | 0 | 0 | layout |
-| wide_space_10um | at most 0 | 0 | 0 | 0 | layout |
-| wide_space_tm2 | at most 0 | 0 | 0 | 0 | layout |
-| magic_drc | at most 0 | 0 | 0 | 0 | layout |
+| tinstart_core row | limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | margin | source |
+|---|---|---|---|---|---|---|
+| core_swing | at least 400 mV | 491.7 | 464.2 | 501.4 | 64.2 mV | extracted |
+| lub_far | at most 0 um2 | 0 | 0 | 0 | 0 um2 | layout |
+| lub_worst | at most 20 um | 7.602 | 7.602 | 7.602 | 12.4 um | layout |
+| lub_nplus | at least 1 | 25 | 25 | 25 | 24 | layout |
+| lub_ties | at least 1 | 18 | 18 | 18 | 17 | layout |
+| wide_space_m1 | at most 0 | 0 | 0 | 0 | 0 | layout |
+| wide_space_m2to5 | at most 0 | 0 | 0 | 0 | 0 | layout |
+| wide_space_10um | at most 0 | 0 | 0 | 0 | 0 | layout |
+| wide_space_tm2 | at most 0 | 0 | 0 | 0 | 0 | layout |
+| magic_drc | at most 0 | 0 | 0 | 0 | 0 | layout |
 
-| crossings row | limit | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs | ff_1p32V_m40C | source |
-|---|---|---|---|---|---|
-| band_low_crossing | at most 2.34 GHz | 2.295 | 2.1 | 2.258 | extracted |
-| band_high_crossing | at least 2.54 GHz | 2.798 | 2.586 | 2.715 | extracted |
-| swing_code7_crossing | at least 400 mV | 683.7 | 748.5 | 865.9 | extracted |
-| varactor_oxide_crossing | at most 1.5 V | 1.187 | 1.44 | 1.475 | extracted |
+| crossings row | limit | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs | ff_1p32V_m40C | margin | source |
+|---|---|---|---|---|---|---|
+| band_low_crossing | at most 2.34 GHz | 2.295 | 2.1 | 2.258 | 0.0454 GHz | extracted |
+| band_high_crossing | at least 2.54 GHz | 2.798 | 2.586 | 2.715 | 0.0458 GHz | extracted |
+| swing_code7_crossing | at least 400 mV | 683.9 | 748.6 | 865.8 | 284 mV | extracted |
+| varactor_oxide_crossing | at most 1.5 V | 1.191 | 1.438 | 1.472 | 0.028 V | extracted |
 
 | figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C |
 |---|---|---|---|
 | wakeup.tail_ma | 1.16 | 0.7772 | 1.544 |
 | wakeup.amp_final_mv | 761.2 | 490.6 | 985.3 |
 | wakeup.freq_ghz | 2.195 | 2.148 | 2.222 |
-| wakeup.seed_floor_uv | 20.58 | 5.35 | 35.94 |
-| band.tail_code0_ma | 1.156 | 0.7833 | 1.534 |
-| band.tail_code7_ma | 1.162 | 0.7787 | 1.544 |
-| band.out_amp_code7_mv | 576.8 | 367.6 | 738 |
-| band.vds_peak_v | 0.9612 | 0.7679 | 1.154 |
+| wakeup.seed_floor_uv | 20.58 | 5.35 | 36.02 |
+| band.tail_code0_ma | 1.157 | 0.7824 | 1.536 |
+| band.tail_code7_ma | 1.162 | 0.7783 | 1.542 |
+| band.out_amp_code7_mv | 576.9 | 367.5 | 738.1 |
+| band.vds_peak_v | 0.9612 | 0.7671 | 1.154 |
 | tune.range_code0_mhz | 176.7 | 229.5 | 153.1 |
 | tune.range_code7_mhz | 116.2 | 115.4 | 103.6 |
 | tune.step_mhz | 27.75 | 22.75 | 34.13 |
 | tune.varactor_vgb_peak_v | 1.312 | 1.166 | 1.451 |
 | codes.max_step_mhz | 88.21 | not run | not run |
-| phase_noise.ql | 6.246 | 6.956 | 5.603 |
-| phase_noise.noise_factor | 4.137 | 3.851 | 4.29 |
-| phase_noise.amp_mv | 844.9 | 567.2 | 1074 |
+| phase_noise.ql | 6.246 | 6.958 | 5.603 |
+| phase_noise.noise_factor | 4.137 | 3.871 | 4.29 |
+| phase_noise.amp_mv | 844.9 | 566.1 | 1074 |
+| model.wakeup_ns | 15.2 | 23.23 | 14.11 |
+| model.wakeup_transistor_ns | 14.88 | 21.53 | 13.63 |
+| model.tail_ma | 1.139 | 0.7749 | 1.515 |
+| model.share | 0.8003 | 1.124 | 0.7001 |
+| model.tau_rise_ns | 1.213 | 1.657 | 0.9567 |
+| model.delay_ns | 9.735 | 13.34 | 7.099 |
+| model.width_ns | 1.829 | 1.367 | 1.323 |
+| model.kick | 0.2548 | 0.371 | -0.04526 |
+| model.tau_kick_ns | 2.975 | 6.332 | 33.99 |
+| model.tail_fit_rms_pct | 1.145 | 1.586 | 0.5186 |
+| model.decay_per_ns | 0.8418 | 0.8396 | 0.864 |
+| model.growth_per_ns | 1.216 | 0.8685 | 1.558 |
+| model.growth_low_per_ns | 0.7883 | 0.5068 | 1.071 |
+| model.gain | 2.43 | 2.05 | 2.785 |
+| model.gain_power | 0.6649 | 0.6806 | 0.6587 |
+| model.limit_v | 0.7895 | 0.536 | 1.01 |
+| model.limit_power | 0.8573 | 0.8299 | 0.823 |
+| model.freq_ghz | 2.212 | 2.161 | 2.241 |
 
-The whole `.ci/run` took 14 minutes 45 seconds on 8 cores, with 75.7 minutes of processor time
-(user and system). The run times of the simulations, from the file times in the run folders, add up
-to 81 minutes: wakeup 1286 s for its three corners (437 s at ff, the longest run), rewake 1297 s
-for its 18 cases (at most 130 s each), tune 679 s, phase_noise 407 s, band 333 s, crossings 289 s,
-bias 231 s for its 93 runs, codes 145 s, tinstart_core 77 s, pushing 72 s, and under 30 s each
-for sleep, startup and tank. No run took more than 10 minutes.
+The whole `.ci/run` took 16 minutes 11 seconds on 8 cores, with 86.6 minutes of processor time
+(user and system). The run times of the simulations, from the file times in the run folders, add
+up to 86 minutes: wakeup 1208 s for its three corners (415 s at ff, the longest run), rewake 1205 s
+for its 18 cases (at most 110 s each), tune 724 s, phase_noise 388 s, model 365 s (at most 126 s),
+band 359 s, crossings 318 s, bias 230 s for its 93 runs, codes 137 s, tinstart_core 100 s,
+pushing 76 s, and under 30 s each for kick, sleep, startup and tank. No run took more than 10
+minutes.
 
 ## Ports
 
@@ -266,6 +288,10 @@ equations and the fit are in the datasheet.
 | tests/faults/buffer_bias_from_supply.patch | the buffer bias resistor taken from vdd, so a current flows in power-down | sleep |
 | tests/faults/replica_phase_cut_short.patch | the replica phase's delay resistor ten times too short, so the tail starts late and the model's fitted tail shape moves | kick_rise |
 | tests/faults/pair_strip_loop_short.patch | layout/core.tcl's loop over the pair's strips stopping one short, so a drain of xm2 is left on a net of its own | lvs (tinstart_core) |
+
+signoff notes that the phase_noise and pushing benches, which start enabled, reach their
+operating point only through ngspice's transient fallback (doc/failures.rst). Both then run a
+settled oscillation before they measure.
 
 The sign-off options are trapezoidal integration, reltol 1e-3, trtol 50 and the KLU solver (the
 phase-noise deck returns to the sparse solver, which .noise needs). doc/design_review.rst compares
