@@ -2,19 +2,10 @@ set here [file dirname [info script]]
 source [file join $here rawfile.tcl]
 source [file join $here envelope.tcl]
 source [file join $here worst.tcl]
+source [file join $here options.tcl]
 
 proc options {arguments} {
-    set options [dict create -dp v(dp) -dn v(dn) -enable v(enable)]
-    if {[llength $arguments] % 2} {
-        error "options come in pairs: [dict keys $options]"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option \"$key\", known are [dict keys $options]"
-        }
-        dict set options $key $value
-    }
-    return $options
+    parse_options [dict create -dp v(dp) -dn v(dn) -enable v(enable)] $arguments
 }
 
 # crossings of half the enable's swing, interpolated

@@ -1,19 +1,12 @@
 set here [file dirname [info script]]
 source [file join $here rawfile.tcl]
 source [file join $here envelope.tcl]
+source [file join $here options.tcl]
 
 proc options {arguments} {
     set options [dict create -dp v(dp) -dn v(dn) -outp v(outp) -outn v(outn) \
         -edge 10.05e-9 -final 500e-9]
-    if {[llength $arguments] % 2} {
-        error "options come in pairs: [dict keys $options]"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option \"$key\", known are [dict keys $options]"
-        }
-        dict set options $key $value
-    }
+    set options [parse_options $options $arguments]
     foreach key {-edge -final} {
         if {![string is double -strict [dict get $options $key]]} {
             error "$key needs a time in seconds"

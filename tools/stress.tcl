@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
+source [file join $here options.tcl]
 
 namespace eval stress {
     variable root [file dirname $::here]
@@ -22,15 +23,7 @@ proc stress::options {arguments} {
         -netlists [lsort [glob -nocomplain -directory [file join $root spice] *.sp]] \
         -kit $kit -corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : {}}] \
         -enable en -edge {} -wakeup 40e-9 -steady 20e-9 -rule 1.5 -top 15]
-    if {[llength $arguments] % 2} {
-        error "options come in pairs: [dict keys $options]"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option \"$key\", known are [dict keys $options]"
-        }
-        dict set options $key $value
-    }
+    set options [parse_options $options $arguments]
     foreach key {-wakeup -steady -rule} {
         if {![string is double -strict [dict get $options $key]]} {
             error "$key needs a number"
