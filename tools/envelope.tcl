@@ -69,16 +69,22 @@ proc envelope::check_time {trace moment} {
     }
 }
 
-# mean of the peaks in the span that ends at the final time
-proc envelope::final {trace final {span 5e-9}} {
-    envelope::check_time $trace $final
+# values of the peaks from start to stop
+proc envelope::peaks {trace start stop} {
     set values {}
     foreach peak [dict get $trace peaks] {
         lassign $peak moment value
-        if {$moment >= $final - $span && $moment <= $final} {
+        if {$moment >= $start && $moment <= $stop} {
             lappend values $value
         }
     }
+    return $values
+}
+
+# mean of the peaks in the span that ends at the final time
+proc envelope::final {trace final {span 5e-9}} {
+    envelope::check_time $trace $final
+    set values [envelope::peaks $trace [expr {$final - $span}] $final]
     if {[llength $values] == 0} {
         error "no envelope peaks within $span s before $final s"
     }
@@ -134,13 +140,7 @@ proc envelope::wakeup {trace edge final} {
 # smallest peak between the edge and the wake-up
 proc envelope::seed_floor {trace edge final} {
     set settled [envelope::settle $trace $edge $final]
-    set values {}
-    foreach peak [dict get $trace peaks] {
-        lassign $peak moment value
-        if {$moment >= $edge && $moment <= $settled} {
-            lappend values $value
-        }
-    }
+    set values [envelope::peaks $trace $edge $settled]
     if {[llength $values] == 0} {
         error "no envelope peaks between the edge at $edge s and the wake-up at $settled s"
     }

@@ -249,15 +249,9 @@ proc model_fit::rate {trace start stop low high} {
     return [lindex [model_fit::line $times $logs] 0]
 }
 
-# peaks within a window
+# peaks within a window, at least one
 proc model_fit::peaks {trace start stop} {
-    set values {}
-    foreach peak [dict get $trace peaks] {
-        lassign $peak moment value
-        if {$moment >= $start && $moment <= $stop} {
-            lappend values $value
-        }
-    }
+    set values [envelope::peaks $trace $start $stop]
     if {[llength $values] == 0} {
         error "no envelope peaks between $start s and $stop s"
     }
