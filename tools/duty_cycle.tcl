@@ -62,22 +62,30 @@ proc main {card folder} {
 
     set energies {}
     set wakeups {}
+    set count [llength $time]
+    set index 0
     for {set cycle 0} {$cycle < $cycles} {incr cycle} {
         set start [expr {$cycle * $period}]
         set rise [expr {$start + $edge}]
         set fall [expr {$rise + $on}]
         set end [expr {$start + $period}]
 
-        # envelope samples of the on time as the measurement's peaks
+        # envelope samples of the on time as the measurement's peaks, each
+        # period read once from its first sample on
+        while {$index < $count && [lindex $time $index] < $start} {
+            incr index
+        }
         set peaks {}
         set energy 0.0
         set previous {}
-        foreach moment $time value $envelope drawn $current {
-            if {$moment < $start || $moment > $end} {
-                continue
+        for {set sample $index} {$sample < $count} {incr sample} {
+            set moment [lindex $time $sample]
+            if {$moment > $end} {
+                break
             }
+            set drawn [lindex $current $sample]
             if {$moment >= $rise && $moment <= $fall - 1e-9} {
-                lappend peaks [list $moment $value]
+                lappend peaks [list $moment [lindex $envelope $sample]]
             }
             if {$previous ne ""} {
                 lassign $previous last_moment last_drawn
