@@ -54,7 +54,7 @@ build/model/tinstart.osdi: model/tinstart.va
 
 # the model fitted at tt by the last whole run, through 100 wake-ups
 duty-cycle: model
-	tclsh tools/duty_cycle.tcl build/signoff/tinstart/spec/model/$(TYPICAL)/model_card.sp build/duty_cycle
+	tclsh tools/duty_cycle.tcl $(SIGNOFF_RUN)/tinstart/spec/model/$(TYPICAL)/model_card.sp build/duty_cycle
 
 core-png: layout
 	klayout -zz -r doc/core_layout.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png

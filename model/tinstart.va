@@ -41,7 +41,7 @@ module tinstart_envelope(en, dp, dn, envelope, vdd, vss);
     parameter real reset = 2e9 from (0:inf);
     parameter real hold = 1e11 from (0:inf);
 
-    real supply, on, since, lags, rise, step, share_now, positive, loop, current_limit, amplitude, rate;
+    real supply, on, since, lags, rise, step, share_now, positive, loop, current_limit, amplitude, rate, half_swing;
 
     analog begin
         supply = V(vdd, vss);
@@ -73,8 +73,9 @@ module tinstart_envelope(en, dp, dn, envelope, vdd, vss);
         I(level) <+ -1e-9 * rate;
 
         // outputs
-        V(dp, vss) <+ supply + 0.5 * amplitude * sin(`M_TWO_PI * freq * $abstime);
-        V(dn, vss) <+ supply - 0.5 * amplitude * sin(`M_TWO_PI * freq * $abstime);
+        half_swing = 0.5 * amplitude * sin(`M_TWO_PI * freq * $abstime);
+        V(dp, vss) <+ supply + half_swing;
+        V(dn, vss) <+ supply - half_swing;
         V(envelope, vss) <+ amplitude;
         I(vdd, vss) <+ sleep + on * (rest * rise + tail * positive);
     end
