@@ -38,8 +38,10 @@ set run [file join [scratch] kick]
 file mkdir $run
 kick_raw [file join $run kick.raw] $shape
 
+# one fit of the synthetic kick serves the tests that read its constants
+set fitted [model_fit::bias_run [file join $run kick.raw] $edge]
+
 test model_fit-1.1 "tail shape constants come back from a synthetic kick" -body {
-    set fitted [model_fit::bias_run [file join $run kick.raw] $edge]
     set errors {}
     foreach name [dict keys $shape] {
         set expected [dict get $shape $name]
@@ -51,14 +53,12 @@ test model_fit-1.1 "tail shape constants come back from a synthetic kick" -body 
 } -result {}
 
 test model_fit-1.2 "settled tail, the rest of the supply and power-down current" -body {
-    set fitted [model_fit::bias_run [file join $run kick.raw] $edge]
     list [within [list $tail 1e-3] [dict get $fitted tail]] \
         [within [list $rest 1e-3] [dict get $fitted rest]] \
         [within [list $sleep 1e-3] [dict get $fitted sleep]]
 } -result {1 1 1}
 
 test model_fit-1.3 "rise to half the settled tail" -body {
-    set fitted [model_fit::bias_run [file join $run kick.raw] $edge]
     set shares [model_fit::tail_shape $shape [list [dict get $fitted rise]]]
     expr {abs([lindex $shares 0] - 0.5) < 0.01}
 } -result 1
@@ -67,8 +67,8 @@ test model_fit-1.4 "a kick twice as long is told apart" -body {
     set slow [file join [scratch] slow]
     file mkdir $slow
     kick_raw [file join $slow kick.raw] [dict replace $shape tau_kick 12e-9]
-    set fitted [model_fit::bias_run [file join $slow kick.raw] $edge]
-    list [within {12e-9 0.1} [dict get $fitted tau_kick]] [within {6e-9 0.1} [dict get $fitted tau_kick]]
+    set slow_fit [model_fit::bias_run [file join $slow kick.raw] $edge]
+    list [within {12e-9 0.1} [dict get $slow_fit tau_kick]] [within {6e-9 0.1} [dict get $slow_fit tau_kick]]
 } -result {1 0}
 
 test model_fit-1.5 "post script prints the fitted shape" -body {
