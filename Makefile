@@ -1,13 +1,20 @@
 CONFIG = signoff/tinstart.toml
 TYPICAL = tt_1p20V_27C
 CORNERS = tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_85C
+LAYOUT = build/layout/core.gds
+MODEL = build/model/tinstart.osdi
+
+# a recipe that fails leaves no target behind
+.DELETE_ON_ERROR:
 
 .PHONY: test wakeup signoff results review review-seeds review-vntol review-rewake tank-loss layout core-png model duty-cycle clean
 
 test:
 	tclsh tests/all.tcl
 
-wakeup:
+# the main job from a clean clone: the drawn core and the compiled model as
+# files, then the wake-up at tt
+wakeup: $(LAYOUT) $(MODEL)
 	signoff sim $(CONFIG) wakeup --corner $(TYPICAL)
 
 signoff:
@@ -36,7 +43,12 @@ tank-loss:
 # the drawn core; Magic leaves EXTBlock out of its GDS, so it is added after
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# always redrawn, as the layout fault's build needs
 layout:
+	rm -f $(LAYOUT)
+	$(MAKE) $(LAYOUT)
+
+$(LAYOUT): layout/core.tcl layout/extblock.py
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/core.log 2>&1 || { cat build/layout/core.log; exit 1; }
@@ -46,17 +58,17 @@ layout:
 	klayout -b -r layout/extblock.py -rd gds=build/layout/core.gds
 
 # the envelope model, compiled by OpenVAF for ngspice
-model: build/model/tinstart.osdi
+model: $(MODEL)
 
-build/model/tinstart.osdi: model/tinstart.va
+$(MODEL): model/tinstart.va
 	mkdir -p build/model
 	openvaf model/tinstart.va -o $@
 
 # the model fitted at tt by the last whole run, through 100 wake-ups
-duty-cycle: model
+duty-cycle: $(MODEL)
 	tclsh tools/duty_cycle.tcl $(SIGNOFF_RUN)/tinstart/spec/model/$(TYPICAL)/model_card.sp build/duty_cycle
 
-core-png: layout
+core-png: $(LAYOUT)
 	klayout -zz -r doc/core_layout.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 clean:
