@@ -226,13 +226,12 @@ reason.
 | signoff/tinstart_core.toml | analog | the drawn core: DRC, LVS, extraction, core_swing, the kit-rule and Magic DRC rows, the layout fault |
 | signoff/crossings.toml | models | band and varactor oxide at the passives-against-transistors crossings and at ff, 1.32 V, -40 C |
 
-From a fresh clone, the core is drawn and the wake-up at the typical corner runs and prints its
-figures with
+From a fresh clone, the wake-up at the typical corner runs and prints its figures with
 
-    make layout
-    signoff sim signoff/tinstart.toml wakeup --corner tt_1p20V_27C
+    make wakeup
 
-and the tests of the Tcl measurements and of the rule script run with
+which first draws the core and compiles the envelope model, each only when its sources have
+changed. The tests of the Tcl measurements and of the rule script run with
 
     make test
 
