@@ -28,9 +28,9 @@ xloadn outn 0 cap_cmim w=8.1u l=8.1u
 iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 
 .control
-save v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.xcore.tail) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(vtune) v(outp) v(outn) v(xdut.xcore.u0a1) v(xdut.xcore.u0b1) v(xdut.xcore.sw0) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)
+save v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.xcore.tail) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(vtune) v(outp) v(outn) v(xdut.xcore.u0a1) v(xdut.xcore.u0b1) v(xdut.xcore.sw0) v(vdd) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)
 tran 5p 130n 0 5p
-write band.raw v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.xcore.tail) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(vtune) v(outp) v(outn) v(xdut.xcore.u0a1) v(xdut.xcore.u0b1) v(xdut.xcore.sw0) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)
+write band.raw v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.xcore.tail) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(vtune) v(outp) v(outn) v(xdut.xcore.u0a1) v(xdut.xcore.u0b1) v(xdut.xcore.sw0) v(vdd) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)
 .endc
 
 .end

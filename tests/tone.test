@@ -259,7 +259,9 @@ set band [stage [file join $synthetic band] [dict create band.raw [file join $fo
 # run from the 1 ns edge to the end: the n side's gate bump sets vgs (0.97 V,
 # not 0.87 V), the bank bump at code 0 (1.2 V) beats the on switch at code 7
 # (1.02 V), and the n side's varactor gate sets its peak (0.55 V); the p
-# side's gate bump before the edge would give 1.35 V if it counted
+# side's gate bump before the edge would give 1.35 V if it counted. the n
+# follower's dip gives 0.9 V against 0.7 V on the p side, and the drains'
+# 1.5 V peak sets both bulk figures, over vdd (1.2 V) and the gates (1.17 V)
 test tone-6.1 "post_band figures" -body {
     lassign [post post_band.tcl $band] status output
     set figures [figures $output]
@@ -267,9 +269,9 @@ test tone-6.1 "post_band figures" -body {
         freq_code0_ghz 2.55 1e-4 amp_code0_mv 600 1e-2 tail_code0_ma 3.0 1e-3 out_amp_code0_mv 400 1e-2
         freq_code7_ghz 2.33 1e-4 amp_code7_mv 440 1e-2 tail_code7_ma 2.4 1e-3 out_amp_code7_mv 300 1e-2
         vgs_peak_v 0.97 2e-3 vgd_peak_v 1.17 2e-3 vds_peak_v 1.3 2e-3 varactor_vgb_peak_v 0.55 2e-3
-        bank_oxide_peak_v 1.2 2e-3
+        bank_oxide_peak_v 1.2 2e-3 follower_vgs_peak_v 0.9 2e-3 vdb_peak_v 1.5 2e-3 vgb_peak_v 1.5 2e-3
     }]
-} -result {0 13 {}}
+} -result {0 16 {}}
 
 test tone-6.2 "post_band on an empty folder" -body {
     post post_band.tcl [file join $synthetic empty]

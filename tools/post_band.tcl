@@ -29,7 +29,7 @@ proc main {} {
     tone::figure [format "bank_oxide_peak_v = %.4g" [tcl::mathfunc::max {*}$bank]]
 
     set stress [dict create \
-        vgs_peak_v {expr {$gate - $tail}} \
+        vgs_peak_v {expr {abs($gate - $tail)}} \
         vgd_peak_v {expr {abs($gate - $drain)}} \
         vds_peak_v {expr {$drain - $tail}}]
     dict for {name body} $stress {
@@ -39,6 +39,26 @@ proc main {} {
         }
         tone::figure [format "%s = %.4g" $name [tcl::mathfunc::max {*}$peaks]]
     }
+
+    # buffer followers, gate on the tank and source on the output
+    set follower {}
+    foreach side {{v(xdut.dp) v(outp)} {v(xdut.dn) v(outn)}} {
+        lappend follower [tone::peak $raw {gate source} {expr {abs($gate - $source)}} $side $span]
+    }
+    tone::figure [format "follower_vgs_peak_v = %.4g" [tcl::mathfunc::max {*}$follower]]
+
+    # against the grounded bulk: pair drains and gates, follower drains (vdd)
+    # and gates (the tank). printed for the datasheet, held by no row
+    set drains {}
+    foreach node {v(xdut.dp) v(xdut.dn) v(vdd)} {
+        lappend drains [tone::peak $raw level {expr {abs($level)}} $node $span]
+    }
+    tone::figure [format "vdb_peak_v = %.4g" [tcl::mathfunc::max {*}$drains]]
+    set gates {}
+    foreach node {v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn)} {
+        lappend gates [tone::peak $raw level {expr {abs($level)}} $node $span]
+    }
+    tone::figure [format "vgb_peak_v = %.4g" [tcl::mathfunc::max {*}$gates]]
 
     set varactor {}
     foreach gate {v(xdut.xcore.vgp) v(xdut.xcore.vgn)} {

@@ -31,13 +31,17 @@ xcore core
 .ends
 
 xdut tinstart
+vvdd vdd 0 1.2
 vvtune vtune 0 0.6
+
+* outn dips by 0.2 V after the edge, so the n follower's gate-source voltage
+* sets the peak
 boutp outp 0 v = 0.6 + (time < 100n ? 0.2*sin(2*pi*f0*time) : 0.15*sin(2*pi*f7*time))
-boutn outn 0 v = 0.6 - (time < 100n ? 0.2*sin(2*pi*f0*time) : 0.15*sin(2*pi*f7*time))
+boutn outn 0 v = 0.6 - (time < 100n ? 0.2*sin(2*pi*f0*time) : 0.15*sin(2*pi*f7*time)) - (time > 7n && time < 8n ? 0.2 : 0)
 
 .control
 set num_threads=1
 tran 5p 130n 0 5p
-write band.raw v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.xcore.tail) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(vtune) v(outp) v(outn) v(xdut.xcore.u0a1) v(xdut.xcore.u0b1) v(xdut.xcore.sw0) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)
+write band.raw v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.xcore.tail) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(vtune) v(outp) v(outn) v(xdut.xcore.u0a1) v(xdut.xcore.u0b1) v(xdut.xcore.sw0) v(vdd) i(l.xdut.xtp.l1) i(l.xdut.xtn.l1)
 .endc
 .end
