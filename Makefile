@@ -84,11 +84,12 @@ tune-curves:
 supply-split:
 	signoff sim signoff/review/supply_split.toml supply_split --corner $(CORNERS) --out build/supply_split
 
-# every device's peak terminal voltages at ff, code 0 at vtune 0 and code 7
-# at vtune vdd, on the schematic core, whose device names the table needs
-stress:
-	signoff sim signoff/review/stress.toml stress --corner ff_1p32V_85C --schematic --out build/stress/code0
-	signoff sim signoff/review/stress.toml stress --corner ff_1p32V_85C --schematic --at code=7 --at tune=1 --out build/stress/code7
+# every device's peak terminal voltages on the extracted core at ff and at
+# ff, 1.32 V, -40 C, codes 0 and 7, vtune 0, vdd/2 and vdd: one run a case,
+# two at a time, then the worst of each device group over the twelve
+stress: layout model
+	signoff sim signoff/review/stress.toml stress --corner ff_1p32V_85C,ff_1p32V_m40C --at code=0,7 --at tune=0,0.5,1 -j 2 --out build/stress
+	tclsh tools/stress.tcl summary build/stress build/stress/reliability.md
 
 # frequency pushing at tt with one group's supply stepped at a time
 pushing-split:

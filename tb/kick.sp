@@ -28,8 +28,22 @@ ren enable en 1k
 
 .control
 save i(vtailmeter) i(vsupply)
+* every node of a bias block device, for the stress peak over the edge, as
+* tclsh tools/stress.tcl nodes -deck tb/kick.sp -blocks "bias_ref bias_mirror" lists them
+* bias_ref
+save v(awake) v(iref) v(sleep) v(vdd) v(xref.bot1) v(xref.bot2) v(xref.pullmid) v(xref.sense)
+save v(xref.shift) v(xref.src) v(xref.vcas) v(xref.vgn) v(xref.vgp)
+* bias_mirror
+save v(en) v(ena) v(enb) v(vbuf) v(vtail) v(xmirror.delay) v(xmirror.delay_b) v(xmirror.delay_bb)
+save v(xmirror.early) v(xmirror.early_b) v(xmirror.edelay) v(xmirror.edelay_b) v(xmirror.edelay_bb)
+save v(xmirror.elate) v(xmirror.enx) v(xmirror.erl_mid) v(xmirror.feed) v(xmirror.kck_mid)
+save v(xmirror.kick) v(xmirror.kickb) v(xmirror.late) v(xmirror.rsrc) v(xmirror.sd_mid)
+save v(xmirror.sdly) v(xmirror.sdly_b) v(xmirror.sdly_bb)
+* gear, because trap at this step rings at the logic edges, up to 90 mV past
+* the rails, and the stress peak would read the ringing
+option method=gear
 tran 10p 200n 0 50p
-write kick.raw i(vtailmeter) i(vsupply)
+write kick.raw
 .endc
 
 .end

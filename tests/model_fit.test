@@ -7,8 +7,34 @@ set rest 0.3e-3
 set sleep 2e-9
 set shape {share 0.7 tau_rise 1.2e-9 delay 14e-9 width 2.5e-9 kick 0.35 tau_kick 6e-9}
 
-# a kick deck's raw file from a known tail shape
-proc kick_raw {path shape} {
+# bias blocks of three devices in place of the kick deck's cells
+set bias_cells {.subckt bias_ref vdd vss ena enb iref
+xa iref ena vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt bias_mirror vdd vss en ena enb sleep awake iref vtail vbuf
+xb vtail vbuf mid vss sg13_lv_nmos w=1u l=0.13u
+xc mid en vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends
+}
+
+# node voltages of those cells. after the edge, mid dips to -0.2 V at 12 ns,
+# which puts 1.4 V across xc's drain-source and gate-drain; vtail at 1.6 V
+# puts 1.6 V only on xb's drain-bulk, which the figure leaves out. mid at
+# -0.5 V before the edge would give 1.7 V if it counted
+proc bias_node {name moment} {
+    set ns [expr {$moment * 1e9}]
+    switch -- $name {
+        v(vdd) {return 1.2}
+        v(en) {expr {$moment >= $::edge - 0.05e-9 ? 1.2 : 0.0}}
+        v(vtail) {expr {$ns >= 50 && $ns < 51 ? 1.6 : 0.8}}
+        v(vbuf) {return 0.8}
+        v(xmirror.mid) {expr {$ns >= 12 && $ns < 13 ? -0.2 : $ns >= 5 && $ns < 6 ? -0.5 : 0.8}}
+        default {return 0.3}
+    }
+}
+
+# a kick deck's raw file from a known tail shape, and its cells
+proc kick_raw {path shape {dropped {}}} {
     set time {}
     for {set index 0} {$index <= 2000} {incr index} {
         lappend time [expr {$index * 0.1e-9}]
@@ -17,7 +43,18 @@ proc kick_raw {path shape} {
     set tail [lmap share $shares {expr {$::tail * $share}}]
     set supply [lmap current $tail moment $time {expr {
         $moment < $::edge ? -$::sleep : -($current + $::rest)}}]
-    write_raw $path binary {time i(vtailmeter) i(vsupply)} [list $time $tail $supply]
+    set names {time i(vtailmeter) i(vsupply)}
+    set columns [list $time $tail $supply]
+    foreach name {v(vdd) v(en) v(awake) v(iref) v(vtail) v(vbuf) v(xmirror.mid)} {
+        if {$name ne $dropped} {
+            lappend names $name
+            lappend columns [lmap moment $time {bias_node $name $moment}]
+        }
+    }
+    write_raw $path binary $names $columns
+    set channel [open [file join [file dirname $path] cells.spice] w]
+    puts -nonewline $channel $::bias_cells
+    close $channel
 }
 
 # an oscillation at 2.4 GHz whose envelope is a lambda of time
@@ -77,6 +114,29 @@ test model_fit-1.5 "post script prints the fitted shape" -body {
     list $status [within {1.2 1e-3} [dict get $figures tail_ma]] \
         [within {6 0.1} [dict get $figures tau_kick_ns]] [within {14 0.1} [dict get $figures delay_ns]]
 } -result {0 1 1 1}
+
+test model_fit-1.9 "bias stress peak from the edge on, oxide and drain-source pairs only" -body {
+    lassign [post post_kick.tcl $run] status output
+    list $status [dict get [figures $output] bias_stress_peak_v] \
+        [string match "*xmirror.xc V*" $output]
+} -result {0 1.4 1}
+
+test model_fit-1.10 "a bias node missing from the raw file fails" -body {
+    set missing [file join [scratch] missing_node]
+    file mkdir $missing
+    kick_raw [file join $missing kick.raw] $shape v(xmirror.mid)
+    lassign [post post_kick.tcl $missing] status output
+    list $status [string match "*xmirror.xb s v(xmirror.mid)*" $output] [dict exists [figures $output] tail_ma]
+} -result {1 1 0}
+
+test model_fit-1.11 "a run without its cells fails" -body {
+    set bare [file join [scratch] bare]
+    file mkdir $bare
+    kick_raw [file join $bare kick.raw] $shape
+    file delete [file join $bare cells.spice]
+    lassign [post post_kick.tcl $bare] status output
+    list $status [string match "*cells.spice: no such netlist*" $output]
+} -result {1 1}
 
 test model_fit-1.6 "missing raw file fails" -body {
     set empty [file join [scratch] empty]

@@ -6,6 +6,8 @@ namespace eval stress {
     variable root [file dirname $::here]
     variable pairs {gs {g s} gd {g d} gb {g b} ds {d s} db {d b} sb {s b}}
     variable types {sg13_lv_nmos sg13g2_lv_nmos_psp sg13_lv_pmos sg13g2_lv_pmos_psp}
+    variable summary_pairs {gs gd gb ds db}
+    variable conditions {vdd en code0 code1 code2 vtune}
 }
 
 proc stress::options {arguments} {
@@ -18,8 +20,10 @@ proc stress::options {arguments} {
     set options [dict create \
         -raw [expr {$folder eq {} ? {} : [file join $folder stress.raw]}] \
         -table [expr {$folder eq {} ? {} : [file join $folder stress.md]}] \
-        -cells [expr {$folder eq {} ? {} : [file join $folder cells.spice]}] \
-        -deck [file join $root tb stress.sp] \
+        -cells [expr {$folder ne {} && [file isfile [file join $folder cells.spice]] ?
+            [file join $folder cells.spice] : {}}] \
+        -groups [expr {$folder eq {} ? {} : [file join $folder stress_groups.csv]}] \
+        -deck [file join $root tb stress.sp] -blocks {} \
         -netlists [lsort [glob -nocomplain -directory [file join $root spice] *.sp]] \
         -kit $kit -corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : {}}] \
         -enable en -edge {} -wakeup 40e-9 -steady 20e-9 -rule 1.5 -top 15]
@@ -148,22 +152,56 @@ proc stress::devices {cells instances prefix {block top} {map {}}} {
     return $devices
 }
 
-# the run's own cells must hold every device under its schematic name, or the
-# names and nodes read here are not the ones simulated
-proc stress::same_cells {devices path} {
-    lassign [stress::netlist [list $path]] simulated
-    foreach device $devices {
-        set block [dict get $device block]
-        if {![dict exists $simulated $block]} continue
-        set found 0
-        foreach instance [dict get $simulated $block instances] {
-            if {[lindex $instance 0] eq [dict get $device device]} {
-                set found 1
-                break
+# devices under a deck's instances. a later netlist replaces an earlier one's
+# cells, so the run's own netlist (an extracted block) takes the place of the schematic
+proc stress::load {deck netlists {blocks {}}} {
+    foreach path $netlists {
+        if {![file isfile $path]} {
+            error "$path: no such netlist"
+        }
+    }
+    lassign [stress::netlist $netlists] cells
+    lassign [stress::netlist [list $deck] 1] own bench
+    set devices [stress::devices [dict merge $cells $own] $bench {}]
+    if {[llength $blocks]} {
+        set devices [lmap device $devices {
+            if {[dict get $device block] ni $blocks} continue
+            set device
+        }]
+    }
+    if {![llength $devices]} {
+        error "$deck: no MOS device under its instances[expr {[llength $blocks] ? " in $blocks" : {}}]"
+    }
+    return $devices
+}
+
+# the datasheet's device groups, by block and gate net, so that an extracted
+# block's renumbered devices fall in the same groups as the schematic's. the
+# tail group takes the mirror's input fingers (gate iref) once they are drawn
+# in the core
+proc stress::group {device} {
+    set gate [lindex [split [dict get $device nets g] .] end]
+    switch -- [dict get $device block] {
+        core {
+            switch -- $gate {
+                gp - gn {return pair}
+                vtail - iref {return tail}
+                sw0 - sw1 - sw2 {return "bank switches"}
+                vgp - vgn {return varactors}
+                default {return drivers}
             }
         }
-        if {!$found} {
-            error "$path: $block has no device [dict get $device device], so it was not simulated from the schematic (run with --schematic)"
+        buffer {
+            return [expr {$gate eq "vbuf" ? "sinks" : "followers"}]
+        }
+        bias_ref {
+            return reference
+        }
+        bias_mirror {
+            return mirror
+        }
+        default {
+            return [dict get $device block]
         }
     }
 }
@@ -321,6 +359,33 @@ proc stress::peaks {raw devices span} {
     return $peaks
 }
 
+# largest of some terminal pairs over every device of a peaks dict, as volts,
+# device path and pair
+proc stress::worst {peaks pairs} {
+    if {![llength $pairs]} {
+        error "no terminal pairs to judge"
+    }
+    set worst {}
+    dict for {path device} $peaks {
+        foreach pair $pairs {
+            if {![dict exists $device $pair]} {
+                error "$path has no $pair peak"
+            }
+            set value [dict get $device $pair]
+            if {![string is double -strict $value]} {
+                error "$path: $pair peak \"$value\" is not a number"
+            }
+            if {$worst eq {} || $value > [lindex $worst 0]} {
+                set worst [list $value $path $pair]
+            }
+        }
+    }
+    if {$worst eq {}} {
+        error "no device to judge"
+    }
+    return $worst
+}
+
 # worst pair, and each limit exceeded as a label and its excess
 proc stress::judge {device peaks limits rule} {
     set worst {}
@@ -372,9 +437,9 @@ proc stress::write_table {table context devices windows limits rule top} {
             [format %.0f [expr {1e9 * $wakeup}]] ns after it, and the steady window is the last\
             [format %.0f [expr {1e9 * $steady}]] ns of the run, which ends at [format %.1f [expr {1e9 * $end}]] ns." ""
     }
-    if {[dict get $context checked]} {
-        lappend lines "The run's own netlist holds every device under the name that the schematics give it,\
-            so the figures are those of the schematics." ""
+    if {[dict get $context cells] ne {}} {
+        lappend lines "Devices are read from the netlist that was simulated. An extracted block's\
+            devices carry the extractor's numbers, and the group column places them." ""
     }
     lappend lines "Every figure is the largest magnitude of the voltage between two terminals at the\
         subcircuit's pins, in volts. The project's rule is $rule V on every pair. The kit's limits\
@@ -414,24 +479,24 @@ proc stress::write_table {table context devices windows limits rule top} {
         lappend ranked [list [expr {max($wakeup_value, $steady_value)}] $device \
             $wakeup_pair $wakeup_value $steady_pair $steady_value]
     }
-    lappend lines "| block | device | type | W/L | wake-up pair | wake-up (V) | steady pair | steady (V) |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
+    lappend lines "| block | group | device | type | W/L | wake-up pair | wake-up (V) | steady pair | steady (V) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
     foreach entry [lrange [lsort -real -decreasing -index 0 $ranked] 0 [expr {$top - 1}]] {
         lassign $entry -> device wakeup_pair wakeup_value steady_pair steady_value
-        lappend lines "| [dict get $device block] | [dict get $device device] | [dict get $device type] | [stress::size $device] | V$wakeup_pair | [stress::volts $wakeup_value] | V$steady_pair | [stress::volts $steady_value] |"
+        lappend lines "| [dict get $device block] | [stress::group $device] | [dict get $device device] | [dict get $device type] | [stress::size $device] | V$wakeup_pair | [stress::volts $wakeup_value] | V$steady_pair | [stress::volts $steady_value] |"
     }
     lappend lines ""
 
     foreach {window title} {wakeup "Wake-up" steady "Steady oscillation"} {
         lappend lines "## $title" ""
-        lappend lines "| block | device | type | W/L | ng | Vgs | Vgd | Vgb | Vds | Vdb | Vsb | worst | over $rule V | over the kit's limit |"
-        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        lappend lines "| block | group | device | type | W/L | ng | Vgs | Vgd | Vgb | Vds | Vdb | Vsb | worst | over $rule V | over the kit's limit |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
         foreach device $devices {
             set path [dict get $device path]
             set peaks [dict get $windows $window peaks $path]
             set verdict [dict get $windows $window verdicts $path]
             lassign [dict get $verdict worst] worst value
-            lappend lines "| [dict get $device block] | [dict get $device device] | [dict get $device type] | [stress::size $device] | [dict get $device ng] | [join [lmap pair {gs gd gb ds db sb} {stress::volts [dict get $peaks $pair]}] { | }] | [stress::volts $value] (V$worst) | [stress::excess [dict get $verdict over_rule]] | [stress::excess [dict get $verdict over_kit]] |"
+            lappend lines "| [dict get $device block] | [stress::group $device] | [dict get $device device] | [dict get $device type] | [stress::size $device] | [dict get $device ng] | [join [lmap pair {gs gd gb ds db sb} {stress::volts [dict get $peaks $pair]}] { | }] | [stress::volts $value] (V$worst) | [stress::excess [dict get $verdict over_rule]] | [stress::excess [dict get $verdict over_kit]] |"
         }
         lappend lines ""
     }
@@ -442,45 +507,53 @@ proc stress::write_table {table context devices windows limits rule top} {
     close $channel
 }
 
-proc stress::main {arguments} {
-    set listing [expr {[lindex $arguments 0] eq "nodes"}]
-    if {$listing} {
-        set arguments [lrange $arguments 1 end]
-    }
-    set options [stress::options $arguments]
-    lassign [stress::netlist [dict get $options -netlists]] cells
-    lassign [stress::netlist [list [dict get $options -deck]] 1] own bench
-    set devices [stress::devices [dict merge $cells $own] $bench {}]
-    if {![llength $devices]} {
-        error "[dict get $options -deck]: no MOS device under its instances"
-    }
-
-    # the save list of the deck, one line per block
-    if {$listing} {
-        set blocks [dict create]
-        set seen [dict create 0 {}]
-        foreach device $devices {
-            foreach net [dict values [dict get $device nets]] {
-                if {![dict exists $seen $net]} {
-                    dict set seen $net {}
-                    dict lappend blocks [dict get $device block] v($net)
-                }
+# every node that a device terminal touches, one list per block
+proc stress::nodes {devices} {
+    set blocks [dict create]
+    set seen [dict create 0 {}]
+    foreach device $devices {
+        foreach net [dict values [dict get $device nets]] {
+            if {![dict exists $seen $net]} {
+                dict set seen $net {}
+                dict lappend blocks [dict get $device block] v($net)
             }
         }
-        dict for {block nodes} $blocks {
-            puts "save [lsort -unique $nodes]"
-        }
-        return
     }
+    return [dict map {block nodes} $blocks {lsort -unique $nodes}]
+}
 
+# each group's worst of every pair from the edge to the end, as csv rows
+proc stress::group_rows {devices peaks context} {
+    variable summary_pairs
+    set members [dict create]
+    foreach device $devices {
+        dict lappend members [stress::group $device] [dict get $device path]
+    }
+    set rows {}
+    dict for {group paths} $members {
+        set subset [dict filter $peaks script {path -} {expr {$path in $paths}}]
+        foreach pair $summary_pairs {
+            lassign [stress::worst $subset [list $pair]] value path
+            lappend rows [join [list [dict get $context corner] [dict get $context code] \
+                [format %.4f [dict get $context tune]] [format %.4f [dict get $context vdd]] \
+                $group $pair [format %.4f $value] $path] ,]
+        }
+    }
+    return $rows
+}
+
+proc stress::write_lines {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}
+
+proc stress::analyse {options devices} {
     foreach key {-raw -table -kit} {
         if {[dict get $options $key] eq {}} {
             error "$key is not given, and SIGNOFF_DIR or PDK_ROOT is not set"
         }
-    }
-    set cells_path [dict get $options -cells]
-    if {$cells_path ne {} && [file exists $cells_path]} {
-        stress::same_cells $devices $cells_path
     }
     set limits [stress::kit_limits [dict get $options -kit]]
     set raw [rawfile::load [dict get $options -raw]]
@@ -526,8 +599,14 @@ proc stress::main {arguments} {
     set context [dict create corner [dict get $options -corner] code $code \
         tune [stress::mean $time [rawfile::real $raw v(vtune)] $span] vdd $vdd \
         edge $edge wakeup $wakeup steady $steady end $end kit [dict get $options -kit] \
-        checked [expr {$cells_path ne {} && [file exists $cells_path]}]]
+        cells [dict get $options -cells]]
     stress::write_table [dict get $options -table] $context $devices $windows $limits $rule [dict get $options -top]
+
+    # groups over the whole run from the edge, for the summary of several runs
+    if {[dict get $options -groups] ne {}} {
+        set peaks [stress::peaks $raw $devices [stress::span $time $edge $end]]
+        stress::write_lines [dict get $options -groups] [stress::group_rows $devices $peaks $context]
+    }
 
     # figures
     foreach window {wakeup steady} {
@@ -544,6 +623,214 @@ proc stress::main {arguments} {
         puts "${window}_over_kit = $over_kit"
     }
     puts "devices = [llength $devices]"
+}
+
+proc stress::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        error "$name is not set; the stress bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+# a deck parameter from signoff's --at, as SIGNOFF_<NAME>
+proc stress::parameter {name default} {
+    set key SIGNOFF_[string toupper $name]
+    if {![info exists ::env($key)]} {
+        return $default
+    }
+    set value $::env($key)
+    if {![string is double -strict $value]} {
+        error "$key is \"$value\", not a number"
+    }
+    return $value
+}
+
+# the deck under signoff's header and netlist, with its includes made
+# absolute, the case's parameters, and a save of every node that a device
+# touches in the simulated netlist. save all would also keep every PSP
+# instance's internal nodes, and an extracted block's net names are only
+# known once it is extracted
+proc stress::compose {deck header netlist parameters devices target} {
+    set channel [open $deck r]
+    set body [lassign [split [read $channel] "\n"] title]
+    close $channel
+
+    set lines [list $title ".include $header" ".include $netlist"]
+    dict for {name value} $parameters {
+        lappend lines ".param $name=$value"
+    }
+    set control 0
+    foreach line $body {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> include]} {
+            set include [file normalize [file join [file dirname $deck] $include]]
+            if {![file isfile $include]} {
+                error "[file tail $deck] includes $include, which does not exist"
+            }
+            set line ".include $include"
+        }
+        lappend lines $line
+        if {[string match -nocase .control* [string trim $line]]} {
+            incr control
+            set saved {}
+            dict for {block nodes} [stress::nodes $devices] {
+                lappend lines "* $block" "save $nodes"
+                lappend saved {*}$nodes
+            }
+            set conditions [lmap node $stress::conditions {
+                if {"v($node)" in $saved} continue
+                string cat v($node)
+            }]
+            if {[llength $conditions]} {
+                lappend lines "* conditions" "save $conditions"
+            }
+        }
+    }
+    if {$control != 1} {
+        error "[file tail $deck] has $control control blocks, needs one"
+    }
+    stress::write_lines $target $lines
+    return $target
+}
+
+proc stress::simulate {options} {
+    set folder [stress::environment SIGNOFF_DIR]
+    set netlist [stress::environment SIGNOFF_NETLIST]
+    set deck [dict get $options -deck]
+    set devices [stress::load $deck [concat [dict get $options -netlists] [list $netlist]] \
+        [dict get $options -blocks]]
+    set parameters [dict create code [stress::parameter code 0] tune [stress::parameter tune 0]]
+    set path [stress::compose $deck [stress::environment SIGNOFF_HEADER] $netlist $parameters \
+        $devices [file join $folder stress.sp]]
+
+    set raw [file join $folder stress.raw]
+    set log [file join $folder stress.log]
+    file delete $raw
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b $path >$log 2>@1}]
+    } finally {
+        cd $here
+    }
+    if {$status || ![file isfile $raw]} {
+        error "ngspice failed on [file tail $path] (see $log)"
+    }
+    dict set options -raw $raw
+    dict set options -cells $netlist
+    stress::analyse $options $devices
+}
+
+# the case of a groups file's row, as the datasheet names it
+proc stress::case {corner code tune vdd} {
+    set share [expr {$tune / $vdd}]
+    if {abs($share) < 0.02} {
+        set level 0
+    } elseif {abs($share - 0.5) < 0.02} {
+        set level vdd/2
+    } elseif {abs($share - 1) < 0.02} {
+        set level vdd
+    } else {
+        set level "[format %.2f $tune] V"
+    }
+    return "$corner, code $code, vtune $level"
+}
+
+# one table over several runs: each group's worst of every pair, and its case
+proc stress::summary {folder table} {
+    variable summary_pairs
+    set paths [lsort [split [exec find $folder -name stress_groups.csv] "\n"]]
+    if {![llength $paths]} {
+        error "$folder holds no stress_groups.csv"
+    }
+    set worst [dict create]
+    set cases {}
+    foreach path $paths {
+        set channel [open $path r]
+        set rows [split [string trim [read $channel]] "\n"]
+        close $channel
+        if {![llength $rows]} {
+            error "$path is empty"
+        }
+        foreach row $rows {
+            set fields [split $row ,]
+            if {[llength $fields] != 8} {
+                error "$path: row \"$row\" does not have 8 fields"
+            }
+            lassign $fields corner code tune vdd group pair value device
+            foreach number [list $code $tune $vdd $value] {
+                if {![string is double -strict $number]} {
+                    error "$path: row \"$row\" holds \"$number\" where a number belongs"
+                }
+            }
+            set case [stress::case $corner $code $tune $vdd]
+            lappend cases $case
+            if {![dict exists $worst $group $pair] || $value > [lindex [dict get $worst $group $pair] 0]} {
+                dict set worst $group $pair [list $value $case]
+            }
+        }
+    }
+
+    set cases [lsort -unique $cases]
+    set lines [list "# Device stress over [llength $cases] runs" ""]
+    lappend lines "Each figure is the largest magnitude between two terminals of any device of\
+        the group, from the enable edge to the end of the run, in volts, with the run that gives it." ""
+    lappend lines "| group | [join [lmap pair $summary_pairs {string cat V $pair}] { | }] |"
+    lappend lines "|---|[string repeat ---| [llength $summary_pairs]]"
+    dict for {group entry} $worst {
+        set cells {}
+        foreach pair $summary_pairs {
+            if {![dict exists $entry $pair]} {
+                error "group $group has no $pair figure"
+            }
+            lassign [dict get $entry $pair] value case
+            lappend cells "[format %.3f $value] ($case)"
+        }
+        lappend lines "| $group | [join $cells { | }] |"
+    }
+    lappend lines "" "Runs:" ""
+    foreach case $cases {
+        lappend lines "- $case"
+    }
+    stress::write_lines $table $lines
+    puts [join $lines "\n"]
+}
+
+proc stress::main {arguments} {
+    set mode [lindex $arguments 0]
+    switch -- $mode {
+        summary {
+            if {[llength $arguments] != 3} {
+                error "usage: stress.tcl summary FOLDER TABLE"
+            }
+            stress::summary [lindex $arguments 1] [lindex $arguments 2]
+            return
+        }
+        bench - nodes {
+            set arguments [lrange $arguments 1 end]
+        }
+        default {
+            set mode analyse
+        }
+    }
+    set options [stress::options $arguments]
+    if {$mode eq "bench"} {
+        stress::simulate $options
+        return
+    }
+
+    set netlists [dict get $options -netlists]
+    if {[dict get $options -cells] ne {}} {
+        lappend netlists [dict get $options -cells]
+    }
+    set devices [stress::load [dict get $options -deck] $netlists [dict get $options -blocks]]
+    if {$mode eq "nodes"} {
+        dict for {block nodes} [stress::nodes $devices] {
+            puts "* $block"
+            puts "save $nodes"
+        }
+        return
+    }
+    stress::analyse $options $devices
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
