@@ -144,6 +144,23 @@ test stress-2.4 "the run's own cells take the place of the schematics" -body {
     list $status [dict get [figures $output] devices] [llength [table_row $run Wake-up x0]] [llength [table_row $run Wake-up xn]]
 } -result {0 2 15 0}
 
+proc groups_row {run pair} {
+    set channel [open [file join $run stress_groups.csv] r]
+    set rows [split [string trim [read $channel]] "\n"]
+    close $channel
+    lsearch -inline -glob $rows "*,cell,$pair,*"
+}
+
+# from the edge to the end: the gate's 1.7 V and the internal node's 1.55 V
+test stress-2.6 "each group's worst pair over the whole run" -body {
+    lmap pair {gs ds db} {lrange [split [groups_row [file join $folder clean] $pair] ,] 4 7}
+} -result {{cell gs 1.7000 xdut.xn} {cell ds 1.5500 xdut.xn} {cell db 1.5500 xdut.xn}}
+
+# X0 has mid as its source, so its mid junction is read as drain-bulk
+test stress-2.7 "drain-bulk takes the junction that the extractor calls the source" -body {
+    lrange [split [groups_row [file join $folder extracted] db] ,] 4 7
+} -result {cell db 1.5500 xdut.x0}
+
 test stress-2.5 "a netlist that is not there fails" -body {
     set run [stage_raw no_netlist $names]
     lassign [post stress.tcl $run {*}$options -cells [file join $run absent.spice]] status output

@@ -522,7 +522,9 @@ proc stress::nodes {devices} {
     return [dict map {block nodes} $blocks {lsort -unique $nodes}]
 }
 
-# each group's worst of every pair from the edge to the end, as csv rows
+# each group's worst of every pair from the edge to the end, as csv rows. an
+# extracted device lists drain and source in either order, so its drain-bulk
+# figure is the larger of its two junctions
 proc stress::group_rows {devices peaks context} {
     variable summary_pairs
     set members [dict create]
@@ -531,7 +533,12 @@ proc stress::group_rows {devices peaks context} {
     }
     set rows {}
     dict for {group paths} $members {
-        set subset [dict filter $peaks script {path -} {expr {$path in $paths}}]
+        set subset [dict create]
+        foreach path $paths {
+            set device [dict get $peaks $path]
+            dict set device db [expr {max([dict get $device db], [dict get $device sb])}]
+            dict set subset $path $device
+        }
         foreach pair $summary_pairs {
             lassign [stress::worst $subset [list $pair]] value path
             lappend rows [join [list [dict get $context corner] [dict get $context code] \
