@@ -284,6 +284,22 @@ test stress-6.2 "the same table with the runs named the other way round" -body {
     lrange [summary_row [file join $folder summary.md]] 1 2
 } -output * -match glob -result {{1.080 (ff_1p32V_85C, code 7, vtune vdd/2)} {1.000 (ff_1p32V_m40C, code 0, vtune 0)}}
 
+test stress-6.7 "groups in the datasheet's order, others after them" -body {
+    file delete -force [file join $folder summary]
+    set rows {}
+    foreach group {mirror extra pair} {
+        foreach pair {gs gd gb ds db} {
+            lappend rows "ff_1p32V_85C,0,0.0,1.32,$group,$pair,1.0,x1"
+        }
+    }
+    groups_file a $rows
+    stress::summary [file join $folder summary] [file join $folder summary.md]
+    set channel [open [file join $folder summary.md] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    lmap line [lsearch -all -inline -regexp $lines {^\| (pair|mirror|extra) \|}] {lindex [split $line |] 1}
+} -output * -match glob -result {{ pair } { mirror } { extra }}
+
 test stress-6.3 "a garbled row fails" -body {
     file delete -force [file join $folder summary]
     groups_file a [list {*}[split $cold "\n"] "ff_1p32V_85C,7,0.66,1.32,pair,gs"]

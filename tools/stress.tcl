@@ -8,6 +8,7 @@ namespace eval stress {
     variable types {sg13_lv_nmos sg13g2_lv_nmos_psp sg13_lv_pmos sg13g2_lv_pmos_psp}
     variable summary_pairs {gs gd gb ds db}
     variable conditions {vdd en code0 code1 code2 vtune}
+    variable group_order {pair tail {bank switches} varactors followers sinks drivers reference mirror}
 }
 
 proc stress::options {arguments} {
@@ -783,7 +784,14 @@ proc stress::summary {folder table} {
         the group, from the enable edge to the end of the run, in volts, with the run that gives it." ""
     lappend lines "| group | [join [lmap pair $summary_pairs {string cat V $pair}] { | }] |"
     lappend lines "|---|[string repeat ---| [llength $summary_pairs]]"
-    dict for {group entry} $worst {
+    set groups {}
+    foreach group [concat $stress::group_order [lsort [dict keys $worst]]] {
+        if {[dict exists $worst $group] && $group ni $groups} {
+            lappend groups $group
+        }
+    }
+    foreach group $groups {
+        set entry [dict get $worst $group]
         set cells {}
         foreach pair $summary_pairs {
             if {![dict exists $entry $pair]} {
