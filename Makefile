@@ -33,7 +33,8 @@ review-rewake:
 tank-loss:
 	tclsh tools/tank_loss.tcl ss_1p08V_m40C build/tank_loss
 
-# the drawn core; Magic leaves EXTBlock out of its GDS, so it is added after
+# the drawn core; Magic leaves EXTBlock and the rf devices' texts out of its GDS, so they are
+# added after
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
@@ -42,8 +43,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/core.log 2>&1 || { cat build/layout/core.log; exit 1; }
 	@# a script error ends Magic quietly, before its last line
 	grep -q '^magic_drc_total = ' build/layout/core.log || { tail -20 build/layout/core.log; exit 1; }
-	grep -E '^(wire_|core size|magic_drc)' build/layout/core.log
+	grep -E '^(wire_|dc_|core size|magic_drc|rf devices)' build/layout/core.log
 	klayout -b -r layout/extblock.py -rd gds=build/layout/core.gds
+	klayout -b -r layout/rfmark.py -rd gds=build/layout/core.gds -rd devices=build/layout/core_rf.txt
 
 # the envelope model, compiled by OpenVAF for ngspice
 model: build/model/tinstart.osdi

@@ -7,6 +7,7 @@ set pair_nf 4
 set tail_w 64
 set tail_l 2
 set tail_nf 16
+set input_nf 3
 set pulldown_w 1
 set switch_w 9
 set switch_l 0.13
@@ -39,11 +40,24 @@ set mid_r2_b 1
 
 # floorplan choices
 set bank_order {2 1 2 0 2 1 2}
+# tail fingers in groups between the input fingers, varactor fingers a device
+set tail_group 4
+set var_group 2
 
 # sheet and via resistance, typical values of "SG13G2 Process Specification"
 # Rev. 1.2, section 2.13 (sheet resistance) and section 2.14 (contact and via resistance)
 array set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011}
 array set via_ohm {via1 9 via2 9 via3 9 via4 9 via5 2.2 via6 1.1}
+
+# dc current density limits of the kit's tech LEF (DCCURRENTDENSITY AVERAGE), in mA per um
+# of width for metal and mA a cut for vias
+array set dc_limit {m1 1 m2 2 m3 2 m4 2 m5 2 m6 15 m7 16 via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4 via6 10}
+# dc currents at ff in mA: the tail, the mirror input, and what the periphery's supplies carry
+# (the divider's 31 uA with room for leakage)
+set tail_ma 1.54
+set input_ma 0.2
+set periphery_ma 0.05
+set spine_thickness 3.0
 
 # cmim per area and per edge, the generator's values, in fF
 set cmim_area 1.5
@@ -266,63 +280,164 @@ proc tap_length {feed taps} {
     return $total
 }
 
+
+# a layer's bounding box in a generated cell, about the cell's active centre
+proc cell_box {cell layer} {
+    global centre
+    load $cell
+    box values -100000 -100000 100000 100000
+    select area $layer
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    lassign $centre($cell) cx cy
+    list [expr {$x1 - $cx}] [expr {$y1 - $cy}] [expr {$x2 - $cx}] [expr {$y2 - $cy}]
+}
+
+# dc paths: series segments as for the wire paths, each with the current in mA that it carries
+# whole; its parallel pieces share that current in proportion to their conductance. -peak gives
+# the worst piece's current over the mean, where equal pieces carry unequal currents
+proc dc_segment {path current args} {
+    global dc_paths
+    set peak 1.0
+    if {[lindex $args 0] eq "-peak"} {
+        set args [lassign $args - peak]
+    }
+    lappend dc_paths($path) [list $current $peak $args]
+}
+
+# each path's resistance, and the worst current density of every layer and cut type
+# against the kit's limit, as a ratio
+proc dc_report {} {
+    global dc_paths dc_limit worst_ratio worst_path
+    foreach path [lsort [array names dc_paths]] {
+        set ohm 0.0
+        foreach entry $dc_paths($path) {
+            lassign $entry current peak pieces
+            set conductance 0.0
+            foreach piece $pieces { set conductance [expr {$conductance + 1.0 / [piece_ohm $piece]}] }
+            set ohm [expr {$ohm + 1.0 / $conductance}]
+            foreach piece $pieces {
+                lassign $piece kind a b c
+                set share [expr {$peak * $current / ([piece_ohm $piece] * $conductance)}]
+                if {[string match via* $kind]} {
+                    set density [expr {$share / $a}]
+                } else {
+                    set density [expr {$share / ($c eq "" ? 1 : $c) / $b}]
+                }
+                set ratio [expr {$density / $dc_limit($kind)}]
+                if {![info exists worst_ratio($kind)] || $ratio > $worst_ratio($kind)} {
+                    set worst_ratio($kind) $ratio
+                    set worst_path($kind) $path
+                }
+            }
+        }
+        puts "dc_${path}_ohm = [format %.4f $ohm]"
+    }
+    foreach {group kinds} {m1 m1 m2to5 {m2 m3 m4 m5} via1to4 {via1 via2 via3 via4} topvia1 via5
+            topmetal1 m6 topvia2 via6 topmetal2 m7} {
+        set ratio -1
+        foreach kind $kinds {
+            if {[info exists worst_ratio($kind)] && $worst_ratio($kind) > $ratio} {
+                set ratio $worst_ratio($kind)
+                set where "$kind on $worst_path($kind)"
+            }
+        }
+        # a layer that no path uses prints nothing, which the dc_paths bench refuses
+        if {$ratio >= 0} {
+            puts "dc_density_$group: worst $where"
+            puts "dc_density_${group}_ratio = [format %.4f $ratio]"
+        }
+    }
+}
+
+# partial inductance by the geometric-mean-distance method of "Analysis on the mutual
+# inductance of planar transformer in CMOS technology" (section 2, "Analytical formula of mutual
+# inductance of on-chip transformer"), with the segment formulas of "Design of planar rectangular
+# microelectronic inductors" (Greenhouse): mutual inductance in nH of two parallel filaments a
+# distance apart, one from 0 to l1 and one from offset to offset + l2 along it, lengths in um
+proc filament_nh {l1 l2 offset distance} {
+    set total 0.0
+    foreach u [list [expr {$l1 - $offset}] [expr {$offset + $l2}] $offset [expr {$l1 - $offset - $l2}]] \
+            sign {1 1 -1 -1} {
+        set ratio [expr {$u / $distance}]
+        set total [expr {$total + $sign * ($u * log($ratio + sqrt($ratio * $ratio + 1)) - sqrt($u * $u + $distance * $distance))}]
+    }
+    # mu0 / 4 pi is 1e-4 nH/um
+    expr {1e-4 * $total}
+}
+
+# inductance in nH seen at a spine's top for a current that leaves it at taps (distance from
+# the top, share of the current), with the opposite spine carrying the mirror current. A bar's
+# cross-section has a geometric mean distance of 0.2235 (w + t) to itself; two bars of width w
+# at a pitch d have ln g = ln d - sum of the series terms below.
+proc spine_nh {taps width thickness pitch} {
+    set own [expr {0.2235 * ($width + $thickness)}]
+    set ratio [expr {$pitch / $width}]
+    set log [expr {log($pitch)}]
+    foreach k {2 4 6 8 10} term {12 60 168 360 660} {
+        set log [expr {$log - 1.0 / ($term * pow($ratio, $k))}]
+    }
+    set other [expr {exp($log)}]
+
+    # segments between successive taps, each with the current that passes it
+    set segments {}
+    set start 0.0
+    set left 1.0
+    foreach tap [lsort -real -index 0 $taps] {
+        lassign $tap depth share
+        if {$depth > $start} {
+            lappend segments [list $start [expr {$depth - $start}] $left]
+            set start $depth
+        }
+        set left [expr {$left - $share}]
+    }
+    set total 0.0
+    foreach a $segments {
+        lassign $a start_a length_a current_a
+        foreach b $segments {
+            lassign $b start_b length_b current_b
+            set offset [expr {$start_b - $start_a}]
+            set mutual [expr {[filament_nh $length_a $length_b $offset $own] - [filament_nh $length_a $length_b $offset $other]}]
+            set total [expr {$total + $current_a * $current_b * $mutual}]
+        }
+    }
+    return $total
+}
+
+# cuts that Magic's GDS output makes of a generated cell's contact area within a region about its
+# active centre: border, cut and space of its square rules
+array set cut_rule {via1 {0.005 0.19 0.22} via2 {0.005 0.19 0.22} via3 {0.005 0.19 0.22} via4 {0.005 0.19 0.22}}
+proc generated_cuts {cell type region} {
+    global centre cut_rule
+    load $cell
+    lassign $centre($cell) cx cy
+    lassign $region x1 y1 x2 y2
+    box values [expr {$x1 + $cx}] [expr {$y1 + $cy}] [expr {$x2 + $cx}] [expr {$y2 + $cy}]
+    select area $type
+    set found [select bbox]
+    select clear
+    if {[llength $found] != 4} { error "no $type in $cell within $region" }
+    lassign $found ax1 ay1 ax2 ay2
+    lassign $cut_rule($type) border size space
+    set nx [expr {int((min($ax2, $x2 + $cx) - max($ax1, $x1 + $cx) - 2 * $border + $space) / ($size + $space) + 1e-6)}]
+    set ny [expr {int((min($ay2, $y2 + $cy) - max($ay1, $y1 + $cy) - 2 * $border + $space) / ($size + $space) + 1e-6)}]
+    return [expr {$nx * $ny}]
+}
+
 # devices
 
 set pair_pitch [expr {$pair_l + 0.38}]
-set island [list]
-for {set f 0} {$f < $pair_nf} {incr f} { lappend island [lindex {A B B A} [expr {$f % 4}]] }
-# drains on the even strips, so the fingers that share one must belong to one device
-for {set s 2} {$s < $pair_nf} {incr s 2} {
-    if {[lindex $island [expr {$s - 1}]] ne [lindex $island $s]} { error "pair island $island puts two drains on strip $s" }
-}
-
-# A is xm1 (dp, gp), B is xm2 (dn, gn); the island keeps the gate contacts of A on top and
-# of B below, and the right island is the same cell turned over, which makes it BAAB
-device pair_island sg13_lv_nmos w $pair_w l $pair_l nf $pair_nf guard 0 conn_gates 0 topc 1 botc 1
-set half [expr {$pair_w / 2.0}]
-set pad_lo [expr {$half + 0.075}]
-set pad_hi [expr {$half + 0.365}]
-# each finger keeps the gate contact on its device's side only
-load pair_island
-for {set f 0} {$f < $pair_nf} {incr f} {
-    set x [expr {($f - ($pair_nf - 1) / 2.0) * $pair_pitch}]
-    set sign [expr {[lindex $island $f] eq "A" ? -1 : 1}]
-    unpaint {via1 polycont m1 m2} [expr {$x - 0.25}] [expr {$sign * ($half + 0.02)}] [expr {$x + 0.25}] [expr {$sign * ($pad_hi + 0.1)}]
-    rect poly [expr {$x - 0.15}] [expr {$sign * ($pad_lo - 0.005)}] [expr {$x + 0.15}] [expr {$sign * ($pad_hi + 0.005)}]
-    # neighbouring pads of one device are joined, as their Metal1 would be too close
-    if {$f > 0 && [lindex $island $f] eq [lindex $island [expr {$f - 1}]]} {
-        set y [expr {-$sign * ($half + 0.22)}]
-        rect m1 [expr {$x - $pair_pitch - 0.215}] [expr {$y - 0.105}] [expr {$x + 0.215}] [expr {$y + 0.105}]
-    }
-}
-# a cleared pad lends its place to a second Via1 for the neighbour that kept its pad
-set pad_via1 $pair_nf
-for {set g 0} {$g < $pair_nf} {incr g} {
-    set letter [lindex $island $g]
-    set y [expr {($letter eq "A" ? -1 : 1) * ($half + 0.22)}]
-    set xg [expr {($g - ($pair_nf - 1) / 2.0) * $pair_pitch}]
-    foreach f [list [expr {$g - 1}] [expr {$g + 1}]] {
-        if {$f < 0 || $f >= $pair_nf || [lindex $island $f] eq $letter} continue
-        set xf [expr {($f - ($pair_nf - 1) / 2.0) * $pair_pitch}]
-        set xv [expr {$xg + ($xf > $xg ? 0.1 : -0.1)}]
-        rect m1 [expr {min($xv - 0.15, $xf - 0.215)}] [expr {$y - 0.105}] [expr {max($xv + 0.15, $xf + 0.215)}] [expr {$y + 0.105}]
-        rect via1 [expr {$xv - 0.1}] [expr {$y - 0.1}] [expr {$xv + 0.1}] [expr {$y + 0.1}]
-        incr pad_via1
-        break
-    }
-}
-device pair_dummy sg13_lv_nmos w $pair_w l $pair_l nf 1 guard 0 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0
-# full strip vias would come within 0.2 um of the long gate's contact row (M2.b)
-device tail sg13_lv_nmos w [expr {$tail_w / double($tail_nf)}] l $tail_l nf $tail_nf guard 0 conn_gates 1 topc 0 botc 1 \
+# the pair, the bank switches and the varactor are the kit's rf devices: a guard ring and a
+# gate ring round each, so every finger's gate is contacted at both ends
+device pair sg13_lv_rfnmos w $pair_w l $pair_l nf $pair_nf
+set tail_fw [expr {$tail_w / double($tail_nf)}]
+# full strip vias would come within 0.2 um of the long gates' contact rows (M2.b)
+device tail_group sg13_lv_nmos w $tail_fw l $tail_l nf $tail_group guard 0 conn_gates 1 topc 0 botc 1 \
     viasrc 90 viadrn 90
-# the long gate's contact row is found in the generated cell
-load tail
-box values -100000 -100000 100000 100000
-select area via1
-set tail_row [expr {[lindex [select bbox] 1] - [lindex $centre(tail) 1]}]
-select clear
-device switch sg13_lv_nmos w $switch_w l $switch_l nf 1 guard 0 topc 0 botc 1
-device varactor sg13_lv_pmos w $var_w l $var_l nf 1 guard 0 topc 1 botc 1 viasrc 0 viadrn 0
+device input sg13_lv_nmos w $tail_fw l $tail_l nf 1 guard 0 topc 1 botc 0 viasrc 90 viadrn 90
+device tail_dummy sg13_lv_nmos w $tail_fw l $tail_l nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+device switch sg13_lv_rfnmos w $switch_w l $switch_l nf 1
+device varactor sg13_lv_rfpmos w $var_w l $var_l nf $var_group viasrc 90 viadrn 90
 foreach {cell generator width} [list \
         nmos_driver sg13_lv_nmos $driver_nw nmos_pass sg13_lv_nmos $pass_nw nmos_gate sg13_lv_nmos $pass_tw \
         nmos_pulldown sg13_lv_nmos $pulldown_w \
@@ -342,174 +457,263 @@ device fixed_cap cap_cmim w $fixed_cap l $fixed_cap
 device couple_cap cap_cmim w $couple_cap l $couple_cap
 device mid_cap cap_cmim w $mid_cap l $mid_cap
 
+# rings of the rf devices, outer edges of their diffusion about the active centre
+lassign [cell_box pair psd] - - ring_x ring_y
+lassign [cell_box switch psd] - - switch_ring_x switch_ring_y
+lassign [cell_box varactor nsd] - - var_ring_x var_ring_y
+lassign [cell_box varactor nwell] - - var_well_x var_well_y
+lassign [cell_box tail_group ndiff] - - group_half
+lassign [cell_box input ndiff] - - input_half
+lassign [cell_box tail_dummy ndiff] - - dummy_half
+# Via1 on one contact row of the pair's and the varactor's rings
+set row_via1 [generated_cuts pair via1 [list -1.2 [expr {$pair_w / 2.0}] 1.2 [expr {$pair_w / 2.0 + 0.45}]]]
+set var_row_via1 [generated_cuts varactor via1 [list -1.2 [expr {$var_w / 2.0}] 1.2 [expr {$var_w / 2.0 + 0.45}]]]
+# the guard ring's diffusion is 0.3 wide, so rings that overlap by that share one side
+set ring_w 0.3
+set rf_devices {}
+proc rf_device {kind x y} {
+    global rf_devices
+    lappend rf_devices [list $kind $x $y]
+}
+
 cellname create core
 load core
 select top cell
 
-# pair, centred on the axis at y 0, one island a side
-
-set island_x [expr {($pair_nf / 2.0 + 1) * $pair_pitch}]
-set strip_top [expr {$half - 0.135}]
-# strips from left to right: x and kind (S, or the device whose drain it is)
-set strips {}
-foreach sign {-1 1} {
-    set order [expr {$sign < 0 ? $island : [lmap f [lreverse $island] {expr {$f eq "A" ? "B" : "A"}}]}]
-    for {set s 0} {$s <= $pair_nf} {incr s} {
-        set x [expr {$sign * $island_x + ($s - $pair_nf / 2.0) * $pair_pitch}]
-        set kind [expr {$s % 2 ? "S" : [lindex $order [expr {min($s, $pair_nf - 1)}]]}]
-        lappend strips [list $x $kind]
-    }
-}
-place pair_island [expr {-$island_x}] 0
-place pair_island $island_x 0 180
-set pair_edge [expr {$island_x + $pair_nf / 2.0 * $pair_pitch + 0.15}]
-set dummy_x [expr {$pair_edge + 0.21 + 0.405}]
-foreach x [list [expr {-$dummy_x}] $dummy_x] { place pair_dummy $x 0 }
-set fingers(A) {}
-set fingers(B) {}
-foreach sign {-1 1} {
-    set order [expr {$sign < 0 ? $island : [lmap f [lreverse $island] {expr {$f eq "A" ? "B" : "A"}}]}]
-    for {set f 0} {$f < $pair_nf} {incr f} {
-        lappend fingers([lindex $order $f]) [expr {$sign * $island_x + ($f - ($pair_nf - 1) / 2.0) * $pair_pitch}]
-    }
-}
-
-# collectors on Metal5 beyond the gate buses, dp above and dn below, each stepping up to its spine,
-# so that no drain metal lies over the other drain's strips
+# floorplan across: spines over the pair and the bank, gate exits beside them
 set xs 2.6
 set spine_in $xs
 set spine_out [expr {$xs + $bank_cap + 1.2}]
+set spine_x [expr {($spine_in + $spine_out) / 2.0}]
+set spine_w [expr {$spine_out - $spine_in}]
 set exit_x [expr {$spine_out + 2.1}]
 set exit_w 4.0
-set exit_h 6.0
-set bus_h 2.5
-set collector_h 4.0
-set top_edge [expr {$pad_lo + $bus_h + 0.3 + $collector_h + 0.5}]
-set dp_bar [list [expr {$pad_lo + $bus_h + 0.3}] [expr {$pad_lo + $bus_h + 0.3 + $collector_h}]]
-set dn_bar [list [expr {-$pad_lo - $bus_h - 0.3 - $collector_h}] [expr {-$pad_lo - $bus_h - 0.3}]]
-set step_h 3.0
-set source_h 4.0
-set lane_h 1.0
-set tail_bar [list [expr {[lindex $dn_bar 0] - 2.4}] [expr {[lindex $dn_bar 0] - 1.2}]]
 
-# gate bars: Metal2 over the pads, a Metal3 bus beside, then a stack to TopMetal2 beside the spine
-set pair_left [expr {[lindex $strips 0 0] - 0.1}]
-set pair_right [expr {[lindex $strips end 0] + 0.1}]
-set gp_x0 [expr {-$exit_x - $exit_w}]
-rect m2 $gp_x0 $pad_lo $pair_right $pad_hi
-rect m3 $gp_x0 $pad_lo $pair_right [expr {$pad_lo + $bus_h}]
-set gp_via2 [vias via2 $gp_x0 $pad_lo $pair_right $pad_hi]
-rect m2 $pair_left [expr {-$pad_hi}] [expr {$exit_x + $exit_w}] [expr {-$pad_lo}]
-rect m3 $pair_left [expr {-$pad_lo - $bus_h}] [expr {$exit_x + $exit_w}] [expr {-$pad_lo}]
-set gn_via2 [vias via2 $pair_left [expr {-$pad_hi}] [expr {$exit_x + $exit_w}] [expr {-$pad_lo}]]
-set gp_stack [stack m3 m7 $gp_x0 $pad_lo [expr {-$exit_x}] [expr {$pad_lo + $exit_h}]]
-set gn_stack [stack m3 m7 $exit_x [expr {-$pad_lo - $exit_h}] [expr {$exit_x + $exit_w}] [expr {-$pad_lo}]]
-# both exits run the same length of TopMetal2 beside their spines, which keeps gp and gn alike
-foreach sign {-1 1} {
-    rect m7 [expr {$sign * $exit_x}] [expr {-$pad_lo - $exit_h}] [expr {$sign * ($exit_x + $exit_w)}] $top_edge
+# pair: one rf device a side under its spine, xm1 (dp, gp) left and xm2 (dn, gn) right. Sources
+# are the outer and middle strips, drains the two between, stepping up to the collector under the
+# spine; both carry Metal3 and Metal4 over their whole length, as the middle source carries two
+# fingers' current
+
+set half [expr {$pair_w / 2.0}]
+set strip_top [expr {$half - 0.07}]
+set gate_lo [expr {$half + 0.075}]
+set gate_hi [expr {$half + 0.365}]
+set step_h 6.0
+set collector_h 4.0
+set coll_lo [expr {$ring_y + 0.6}]
+set coll_hi [expr {$coll_lo + $collector_h}]
+set top_edge [expr {$coll_hi + 0.5}]
+set lead_w 0.6
+set lead_top [expr {-$gate_hi - 0.05}]
+set tail_bar [list [expr {-$ring_y - 2.7}] [expr {-$ring_y - 0.7}]]
+set exit_h 1.0
+
+set strips {}
+foreach sign {-1 1} side {A B} {
+    set cx [expr {$sign * $spine_x}]
+    place pair $cx 0
+    rf_device rfnmos $cx 0
+    for {set s 0} {$s <= $pair_nf} {incr s} {
+        lappend strips [list [expr {$cx + ($s - $pair_nf / 2.0) * $pair_pitch}] [expr {$s % 2 ? $side : "S"}] $sign]
+    }
 }
 
-# strips: drains carry Metal3 and Metal4 along their length and step onto Metal5 at the end towards
-# their collector; sources keep Metal3 and Metal4 to the end towards the tail, which is where
-# their current leaves, and the shorter stacks couple less to the drains
 set drain_x(A) {}
 set drain_x(B) {}
+set source_x {}
 foreach strip $strips {
-    lassign $strip x kind
-    if {$kind eq "S"} {
-        set ya [expr {-$strip_top}]
-        set yb [expr {-$strip_top + $source_h}]
-        rect m3 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
-        vias via2 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
-        vias via3 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
-        rect m4 [expr {$x - 0.1}] [lindex $tail_bar 0] [expr {$x + 0.1}] $yb
-        continue
-    }
-    lappend drain_x($kind) $x
-    set sign [expr {$kind eq "A" ? 1 : -1}]
-    set far [expr {$sign * [lindex [expr {$kind eq "A" ? $dp_bar : $dn_bar}] [expr {$sign > 0}]]}]
+    lassign $strip x kind sign
     rect m3 [expr {$x - 0.1}] [expr {-$strip_top}] [expr {$x + 0.1}] $strip_top
     rect m4 [expr {$x - 0.1}] [expr {-$strip_top}] [expr {$x + 0.1}] $strip_top
     set n2 [vias via2 [expr {$x - 0.1}] [expr {-$strip_top}] [expr {$x + 0.1}] $strip_top]
     set n3 [vias via3 [expr {$x - 0.1}] [expr {-$strip_top}] [expr {$x + 0.1}] $strip_top]
-    rect m5 [expr {$x - 0.31}] [expr {$sign * ($strip_top - $step_h)}] [expr {$x + 0.31}] [expr {$sign * $far}]
-    set n4 [vias via4 [expr {$x - 0.1}] [expr {$sign * ($strip_top - $step_h)}] [expr {$x + 0.1}] [expr {$sign * $strip_top}]]
-    set drain_vias($kind) [list $n2 $n3 $n4]
-}
-set dp_reach [expr {[tcl::mathfunc::max {*}$drain_x(A)] + 0.31}]
-set dn_reach [expr {[tcl::mathfunc::min {*}$drain_x(B)] - 0.31}]
-# full height under the spine, a narrow lane along the far edge over the pair, where the
-# source lines pass under the dn collector
-foreach sign {-1 1} bar [list $dp_bar $dn_bar] reach [list $dp_reach $dn_reach] {
-    lassign $bar ya yb
-    rect m5 [expr {$sign * $spine_out}] $ya [expr {$sign * $spine_in}] $yb
-    if {$sign < 0} {
-        rect m5 [expr {$sign * $spine_in}] [expr {$yb - $lane_h}] $reach $yb
-    } else {
-        rect m5 [expr {$sign * $spine_in}] $ya $reach [expr {$ya + $lane_h}]
+    if {$kind eq "S"} {
+        # leads down to the tail bar, wider once past the drains' ends
+        lappend source_x $x
+        rect m3 [expr {$x - 0.1}] $lead_top [expr {$x + 0.1}] [expr {-$strip_top}]
+        rect m4 [expr {$x - 0.1}] $lead_top [expr {$x + 0.1}] [expr {-$strip_top}]
+        stack m3 m4 [expr {$x - $lead_w / 2.0}] [lindex $tail_bar 1] [expr {$x + $lead_w / 2.0}] $lead_top
+        set source_vias [list $n2 $n3]
+        continue
     }
-    rect m6 [expr {$sign * $spine_out}] $ya [expr {$sign * $spine_in}] $yb
-    set collector_via5($sign) [vias via5 [expr {$sign * $spine_out}] $ya [expr {$sign * $spine_in}] $yb]
+    lappend drain_x($kind) $x
+    rect m5 [expr {$x - 0.31}] [expr {$strip_top - $step_h}] [expr {$x + 0.31}] $coll_lo
+    set n4 [vias via4 [expr {$x - 0.1}] [expr {$strip_top - $step_h}] [expr {$x + 0.1}] $strip_top]
+    set drain_vias [list $n2 $n3 $n4]
 }
 
-# dummies and their ties, with Metal1 out past the collectors and a Metal5 line down to the tail's tie row
-set tie_x0 [expr {$dummy_x + 0.405 + 0.5}]
-set tie_x1 [expr {$tie_x0 + 0.5}]
-set tie_line [expr {$spine_out + 0.6}]
+# collectors under the spines
 foreach sign {-1 1} {
-    rect m1 [expr {$sign * ($dummy_x - $pair_pitch / 2.0 - 0.13)}] [expr {-$pad_hi + 0.04}] [expr {$sign * $tie_x1}] [expr {$pad_hi - 0.04}]
-    rect psd [expr {$sign * $tie_x0}] [expr {-$pad_hi}] [expr {$sign * $tie_x1}] $pad_hi
-    rect psc [expr {$sign * ($tie_x0 + 0.17)}] [expr {-$pad_hi + 0.2}] [expr {$sign * ($tie_x1 - 0.17)}] [expr {$pad_hi - 0.2}]
-    rect m1 [expr {$sign * $tie_x1}] -0.5 [expr {$sign * ($tie_line + 0.6)}] 0.5
-    stack m1 m5 [expr {$sign * $tie_line}] -0.5 [expr {$sign * ($tie_line + 0.6)}] 0.5
+    rect m5 [expr {$sign * $spine_in}] $coll_lo [expr {$sign * $spine_out}] $coll_hi
+    rect m6 [expr {$sign * $spine_in}] $coll_lo [expr {$sign * $spine_out}] $coll_hi
+    set collector_via5($sign) [vias via5 [expr {$sign * $spine_in}] $coll_lo [expr {$sign * $spine_out}] $coll_hi]
 }
 
-# tail below the pair: the tail net on the even strips up to the tail bar, vss on the odd ones
-set tail_fw [expr {$tail_w / double($tail_nf)}]
+# gates: both contact rows of each ring run out on Metal2 and Metal3 to a stack beside the spine,
+# and TopMetal2 from there to the top edge; both exits are alike, which keeps gp and gn alike
+foreach sign {-1 1} {
+    set cx [expr {$sign * $spine_x}]
+    set inner [expr {$cx - $sign * ($pair_nf / 2.0 * $pair_pitch)}]
+    set outer [expr {$cx + $sign * ($ring_x + 0.3)}]
+    set far [expr {$sign * ($exit_x + $exit_w)}]
+    foreach vertical {-1 1} {
+        set ya [expr {$vertical * $gate_lo}]
+        set yb [expr {$vertical * $gate_hi}]
+        set yc [expr {$vertical * ($gate_lo + $exit_h)}]
+        rect m2 $inner $ya [expr {$sign * $exit_x}] $yb
+        stack m2 m3 $outer $ya [expr {$sign * $exit_x}] $yc
+    }
+    set gate_stack($sign) [stack m2 m7 [expr {$sign * $exit_x}] [expr {-$gate_lo - $exit_h}] $far [expr {$gate_lo + $exit_h}]]
+    rect m7 [expr {$sign * $exit_x}] 0 $far $top_edge
+}
+
+# each ring to the tail's ties on a Metal5 line beside it
+set tie_in [expr {$spine_x + 2.3}]
+set tie_out [expr {$spine_x + 2.9}]
+foreach sign {-1 1} {
+    rect m1 [expr {$sign * ($spine_x + 1.75)}] -0.5 [expr {$sign * $tie_out}] 0.5
+    stack m1 m5 [expr {$sign * $tie_in}] -0.5 [expr {$sign * $tie_out}] 0.5
+}
+
+# tail array below the pair: dummy, then the tail's groups of four with an input finger between
+# each two, then a dummy; an input finger's drain faces the axis, or the right at the axis
+set island_gap 0.3
 set tail_pitch [expr {$tail_l + 0.38}]
-set tail_y [expr {[lindex $tail_bar 0] - 0.7 - $tail_fw / 2.0}]
-set tail_top [expr {$tail_y + $tail_fw / 2.0 - 0.135}]
-set tail_low [expr {$tail_y - $tail_fw / 2.0 + 0.135}]
-set tail_pad [list [expr {$tail_y + $tail_row - 0.045}] [expr {$tail_y + $tail_row + 0.245}]]
-set tail_via [expr {0.85 * ($tail_fw / 2.0 - 0.135)}]
-set vss_bar [list [expr {[lindex $tail_pad 0] - 1.7}] [expr {[lindex $tail_pad 0] - 1.1}]]
-place tail 0 $tail_y
-set tail_half [expr {$tail_nf / 2.0 * $tail_pitch}]
-rect m2 [expr {-$tail_half}] [lindex $tail_pad 0] $tail_half [lindex $tail_pad 1]
-rect m4 [expr {-$tail_half - 0.1}] [lindex $tail_bar 0] [expr {$tail_half + 0.1}] [lindex $tail_bar 1]
-for {set s 0} {$s <= $tail_nf} {incr s} {
-    set x [expr {($s - $tail_nf / 2.0) * $tail_pitch}]
-    if {$s % 2 == 0} {
-        rect m3 [expr {$x - 0.1}] $tail_low [expr {$x + 0.1}] $tail_top
-        rect m4 [expr {$x - 0.1}] $tail_low [expr {$x + 0.1}] [lindex $tail_bar 1]
-        vias via3 [expr {$x - 0.1}] [expr {$tail_y - $tail_via}] [expr {$x + 0.1}] [expr {$tail_y + $tail_via}]
-    } else {
-        rect m3 [expr {$x - 0.1}] [lindex $vss_bar 0] [expr {$x + 0.1}] $tail_top
+set tail_strip_top [expr {$tail_fw / 2.0 - 0.135}]
+set tail_via [expr {0.85 * $tail_strip_top}]
+set islands [list dummy]
+for {set g 0} {$g < $tail_nf / $tail_group} {incr g} {
+    if {$g > 0} { lappend islands input }
+    lappend islands group
+}
+lappend islands dummy
+if {[llength [lsearch -all $islands input]] != $input_nf} { error "tail array holds [llength [lsearch -all $islands input]] input fingers" }
+set island_half(dummy) $dummy_half
+set island_half(group) $group_half
+set island_half(input) $input_half
+set array_w [expr {([llength $islands] - 1) * $island_gap}]
+foreach kind $islands { set array_w [expr {$array_w + 2 * $island_half($kind)}] }
+
+set ta [expr {[lindex $tail_bar 0] - 4.6}]
+set iref_bar [list [expr {$ta + 2.6}] [expr {$ta + 4.1}]]
+set vtail_bar [list [expr {$ta - 3.0}] [expr {$ta - 2.55}]]
+set coll_top [expr {$ta - 3.5}]
+set coll_bot [expr {$coll_top - 4.0}]
+set strap_in 25.5
+set strap_w 4.9
+set strap_out [expr {$strap_in + $strap_w}]
+
+set x [expr {-$array_w / 2.0}]
+set tail_sources {}
+set tail_drains {}
+set input_sources {}
+set input_drains {}
+set group_edges {}
+foreach kind $islands {
+    set cx [expr {$x + $island_half($kind)}]
+    set x [expr {$x + 2 * $island_half($kind) + $island_gap}]
+    switch $kind {
+        dummy {
+            place tail_dummy $cx $ta
+            rect m1 [expr {$cx - $dummy_half}] [expr {$coll_top - 0.5}] [expr {$cx + $dummy_half}] [expr {$ta + $tail_fw / 2.0}]
+        }
+        group {
+            place tail_group $cx $ta
+            lappend group_edges [expr {$cx - $tail_group / 2.0 * $tail_pitch}] [expr {$cx + $tail_group / 2.0 * $tail_pitch}]
+            for {set s 0} {$s <= $tail_group} {incr s} {
+                set sx [expr {$cx + ($s - $tail_group / 2.0) * $tail_pitch}]
+                if {$s % 2} { lappend tail_drains $sx } else { lappend tail_sources $sx }
+            }
+            # gate row down to the vtail bar
+            rect m2 [expr {$cx - $tail_group / 2.0 * $tail_pitch}] [lindex $vtail_bar 1] \
+                [expr {$cx + $tail_group / 2.0 * $tail_pitch}] [expr {$ta - $tail_fw / 2.0 - 0.075}]
+        }
+        input {
+            place input $cx $ta
+            set facing [expr {$cx < -0.1 ? 1 : ($cx > 0.1 ? -1 : 1)}]
+            set rx [expr {$cx + $facing * $tail_pitch / 2.0}]
+            lappend input_drains $rx
+            lappend input_sources [expr {$cx - $facing * $tail_pitch / 2.0}]
+            # gate row and drain up to the iref bar, as one piece of Metal2
+            set gx1 [expr {$facing > 0 ? $cx - 0.89 : $rx - 0.1}]
+            set gx2 [expr {$facing > 0 ? $rx + 0.1 : $cx + 0.89}]
+            rect m2 $gx1 [expr {$ta + $tail_fw / 2.0 + 0.075}] $gx2 [lindex $iref_bar 1]
+            rect m2 [expr {$rx - 0.1}] [expr {$ta + $tail_via}] [expr {$rx + 0.1}] [lindex $iref_bar 1]
+        }
     }
-    vias via2 [expr {$x - 0.1}] [expr {$tail_y - $tail_via}] [expr {$x + 0.1}] [expr {$tail_y + $tail_via}]
 }
 
-# substrate tie row under the tail, Metal1 to Metal3, and the pair's tie lines into it
-set row_x [expr {$tail_half + 0.5}]
-rect psd [expr {-$row_x}] [lindex $vss_bar 0] $row_x [lindex $vss_bar 1]
-rect psc [expr {-$row_x + 0.2}] [expr {[lindex $vss_bar 0] + 0.2}] [expr {$row_x - 0.2}] [expr {[lindex $vss_bar 1] - 0.2}]
-stack m1 m3 [expr {-$row_x}] [lindex $vss_bar 0] $row_x [lindex $vss_bar 1]
+# sources down on Metal3 to the collector, tail drains up on Metal3 and Metal4 to the tail bar
+foreach sx [concat $tail_sources $input_sources] {
+    rect m3 [expr {$sx - 0.1}] $coll_top [expr {$sx + 0.1}] [expr {$ta + $tail_strip_top}]
+    set tail_source_via2 [vias via2 [expr {$sx - 0.1}] [expr {$ta - $tail_via}] [expr {$sx + 0.1}] [expr {$ta + $tail_via}]]
+}
+foreach dx $tail_drains {
+    rect m3 [expr {$dx - 0.1}] [expr {$ta - $tail_strip_top}] [expr {$dx + 0.1}] [lindex $tail_bar 0]
+    rect m4 [expr {$dx - 0.1}] [expr {$ta - $tail_strip_top}] [expr {$dx + 0.1}] [lindex $tail_bar 0]
+    set tail_drain_via2 [vias via2 [expr {$dx - 0.1}] [expr {$ta - $tail_via}] [expr {$dx + 0.1}] [expr {$ta + $tail_via}]]
+    set tail_drain_via3 [vias via3 [expr {$dx - 0.1}] [expr {$ta - $tail_via}] [expr {$dx + 0.1}] [expr {$ta + $tail_via}]]
+}
+
+# tail bar from the outermost tail drain to the other, under the pair's source leads
+set bar_x [expr {max(abs([lindex [lsort -real $tail_drains] 0]), abs([lindex [lsort -real $tail_drains] end])) + 0.1}]
+set tail_bar_via3 [lindex [stack m3 m4 [expr {-$bar_x}] [lindex $tail_bar 0] $bar_x [lindex $tail_bar 1]] 0]
+
+# iref bar over the input fingers; the iref line leaves it on TopMetal1 down the axis, from a
+# stack over the middle input finger
+set iref_x [expr {[tcl::mathfunc::max {*}[lmap v $input_drains {expr {abs($v)}}]] + 0.1}]
+rect m2 [expr {-$iref_x}] [lindex $iref_bar 0] $iref_x [lindex $iref_bar 1]
+set iref_w 1.64
+set iref_half [expr {$iref_w / 2.0}]
+set iref_drop_lo [expr {$ta - 1.6}]
+foreach layer {m3 m4 m5 m6} {
+    rect $layer [expr {-$iref_half}] $iref_drop_lo $iref_half [lindex $iref_bar 1]
+}
+set iref_drop [list [vias via2 [expr {-$iref_half}] [expr {$ta + $tail_fw / 2.0 + 0.1}] $iref_half [lindex $iref_bar 1]]]
+foreach type {via3 via4 via5} {
+    lappend iref_drop [vias $type [expr {-$iref_half}] $iref_drop_lo $iref_half [lindex $iref_bar 1]]
+}
+
+# vtail bar under the groups' gate rows, and its line down the axis on Metal4
+rect m2 [lindex $group_edges 0] [lindex $vtail_bar 0] [lindex $group_edges end] [lindex $vtail_bar 1]
+stack m2 m4 -0.4 [lindex $vtail_bar 0] 0.4 [lindex $vtail_bar 1]
+
+# collector: the tail's substrate ties under a stack from Metal1 to TopMetal1 that runs out to
+# TopMetal2 straps at both sides. The vtail line passes through it on Metal4 and the iref line on
+# TopMetal1, in slots on the axis
+set tie_row [list [expr {$coll_top - 1.0}] $coll_top]
+rect psd [expr {-$strap_out}] [lindex $tie_row 0] $strap_out [lindex $tie_row 1]
+rect psc [expr {-$strap_out + 0.2}] [expr {[lindex $tie_row 0] + 0.2}] [expr {$strap_out - 0.2}] [expr {[lindex $tie_row 1] - 0.2}]
+foreach layer {m1 m2 m3 m5} {
+    rect $layer [expr {-$strap_out}] $coll_bot $strap_out $coll_top
+}
+set m4_slot 0.6
+set m6_slot [expr {$iref_half + 1.64}]
+set collector_cuts [dict create]
 foreach sign {-1 1} {
-    rect m5 [expr {$sign * $tie_line}] [lindex $vss_bar 0] [expr {$sign * ($tie_line + 0.6)}] 0.5
-    stack m3 m5 [expr {$sign * $tie_line}] [lindex $vss_bar 0] [expr {$sign * ($tie_line + 0.6)}] [lindex $vss_bar 1]
+    rect m4 [expr {$sign * $m4_slot}] $coll_bot [expr {$sign * $strap_out}] $coll_top
+    rect m6 [expr {$sign * $m6_slot}] $coll_bot [expr {$sign * $strap_out}] $coll_top
+    foreach type {via1 via2} {
+        dict incr collector_cuts $type [vias $type [expr {$sign * 0.3}] $coll_bot [expr {$sign * $strap_out}] $coll_top]
+    }
+    foreach type {via3 via4} {
+        dict incr collector_cuts $type [vias $type [expr {$sign * ($m4_slot + 0.05)}] $coll_bot [expr {$sign * $strap_out}] $coll_top]
+    }
+    dict incr collector_cuts via5 [vias via5 [expr {$sign * $m6_slot}] $coll_bot [expr {$sign * $strap_out}] $coll_top]
+    rect m5 [expr {$sign * $tie_in}] $coll_top [expr {$sign * $tie_out}] 0.5
 }
 
-# vtail from the gate bar down to the axis line on Metal4
-set vtail_drop [expr {[lindex $vss_bar 1] + 0.3}]
-rect m2 -0.15 $vtail_drop 0.15 [lindex $tail_pad 1]
-stack m2 m4 -0.15 $vtail_drop 0.15 [expr {$vtail_drop + 0.5}]
-
+# landings of the straps: TopMetal1 down beside the collector, under TopVia2 arrays
+set landing_bot [expr {$coll_bot - 10.0}]
+foreach sign {-1 1} {
+    rect m6 [expr {$sign * $strap_in}] $landing_bot [expr {$sign * $strap_out}] $coll_top
+    set strap_via6 [vias via6 [expr {$sign * $strap_in}] $landing_bot [expr {$sign * $strap_out}] $coll_top]
+}
 # fixed capacitors, crossed over: each bottom plate runs across the axis on Metal5 to a TopMetal1
 # landing under the other spine. A top plate takes TopVia2 only over its contact, as Magic keeps
 # other TopMetal1 off the MIM (MIM.e); at 4.2 um that contact holds one TopVia2.
 set fixed_m5 [expr {$fixed_cap + 1.2}]
-set spine_x [expr {($spine_in + $spine_out) / 2.0}]
-set band_top [expr {[lindex $vss_bar 0] - 2.0}]
+set band_top [expr {$coll_bot - 2.0}]
 set bands [list [list [expr {$band_top - $fixed_m5}] $band_top] \
     [list [expr {$band_top - 2 * $fixed_m5 - 1.0}] [expr {$band_top - $fixed_m5 - 1.0}]]]
 set fixed_low [lindex $bands 1 0]
@@ -540,69 +744,77 @@ foreach sign {-1 1} {
     rect m7 [expr {$sign * $xs}] $couple_bottom [expr {$sign * ($xs + $couple_m5)}] $couple_top
 }
 
-# varactors: one well across the axis, a tie column between every two fingers and at both ends,
-# so each finger has a tie on both sides; the fingers of a side share gate bars above and below
-set var_pitch 1.9
-set var_half [expr {$var_w / 2.0}]
+# varactors: rf devices of two fingers in a row across the axis, neighbours sharing a side of
+# their guard rings. The ring columns carry vtune on Metal3, from pads at their ends, to bands
+# across the sources and drains, so the two sides' accumulation currents meet through that grid.
+# Each device's gate rows run out to a bus above and one below, which Metal4 straps over the
+# inner ring columns join; the upper bus steps up to the coupling capacitor's plate
+set var_pitch [expr {2 * $var_ring_x - $ring_w}]
+set var_devices [expr {$var_nf / $var_group}]
 set var_bus 1.2
-set var_y [expr {$couple_bottom - 0.8 - $var_bus - $var_half - 0.075}]
-set var_pad_lo [expr {$var_half + 0.075}]
-set var_edge [expr {$var_nf * $var_pitch}]
-set var_fingers {}
-for {set k 0} {$k < $var_nf} {incr k} { lappend var_fingers [expr {($k + 0.5) * $var_pitch}] }
-set var_well [expr {$var_edge + 0.15 + 0.3}]
-rect nwell [expr {-$var_well}] [expr {$var_y - $var_half - 0.35}] $var_well [expr {$var_y + $var_half + 0.35}]
-set plate_h [expr {$var_half - 0.2}]
-set plane_h [expr {$var_half - 1.5}]
-for {set k [expr {-$var_nf}]} {$k <= $var_nf} {incr k} {
+set var_row [expr {$var_group * ($var_l + 0.38) / 2.0}]
+set var_half [expr {$var_w / 2.0}]
+set bus_rel [expr {$var_ring_y + 1.3}]
+set var_y [expr {$couple_bottom - 0.8 - $var_bus - $bus_rel}]
+set var_centres {}
+for {set i 0} {$i < $var_devices} {incr i} { lappend var_centres [expr {($i + 0.5) * $var_pitch}] }
+set var_outer [expr {[lindex $var_centres end] + $var_well_x}]
+rect nwell [expr {-$var_outer}] [expr {$var_y - $var_well_y}] $var_outer [expr {$var_y + $var_well_y}]
+set column_pad [list [expr {$var_ring_y - 0.23}] [expr {$var_ring_y + 0.9}]]
+set column_top [lindex $column_pad 1]
+set var_bands {-8 -4 0 4 8}
+set band_h 1.0
+set band_via2 0
+for {set k [expr {-$var_devices}]} {$k <= $var_devices} {incr k} {
     set tx [expr {$k * $var_pitch}]
-    rect nsd [expr {$tx - 0.15}] [expr {$var_y - $plate_h}] [expr {$tx + 0.15}] [expr {$var_y + $plate_h}]
-    rect nsc [expr {$tx - 0.08}] [expr {$var_y - $plate_h + 0.1}] [expr {$tx + 0.08}] [expr {$var_y + $plate_h - 0.1}]
-    rect m1 [expr {$tx - 0.64}] [expr {$var_y - $plate_h}] [expr {$tx + 0.64}] [expr {$var_y + $plate_h}]
-    set n [vias via1 [expr {$tx - 0.64}] [expr {$var_y - $plane_h}] [expr {$tx + 0.64}] [expr {$var_y + $plane_h}]]
-    if {$k > 0} { set plate_via1 $n }
+    foreach vertical {-1 1} {
+        set ya [expr {$var_y + $vertical * [lindex $column_pad 0]}]
+        set yb [expr {$var_y + $vertical * [lindex $column_pad 1]}]
+        set pad_vias [stack m1 m3 [expr {$tx - 0.5}] $ya [expr {$tx + 0.5}] $yb]
+    }
+    rect m3 [expr {$tx - 0.15}] [expr {$var_y - $column_top}] [expr {$tx + 0.15}] [expr {$var_y + $column_top}]
 }
-# vtune plane on Metal2 over the whole well: the two sides' accumulation currents meet through it
-set plane_x [expr {$var_edge + 0.64}]
-rect m2 [expr {-$plane_x}] [expr {$var_y - $plane_h}] $plane_x [expr {$var_y + $plane_h}]
-set strap_w 0.9
+foreach band $var_bands {
+    set yb [expr {$var_y + $band}]
+    rect m3 [expr {-$var_devices * $var_pitch}] [expr {$yb - $band_h / 2.0}] [expr {$var_devices * $var_pitch}] [expr {$yb + $band_h / 2.0}]
+}
+
+set bus_lo [expr {$var_y + $bus_rel}]
+set bus_hi [expr {$bus_lo + $var_bus}]
+set low_lo [expr {$var_y - $bus_rel - $var_bus}]
+set low_hi [expr {$var_y - $bus_rel}]
 foreach sign {-1 1} {
-    set bus_lo [expr {$var_y + $var_pad_lo}]
-    set bus_hi [expr {$bus_lo + $var_bus}]
-    set low_lo [expr {$var_y - $var_pad_lo - $var_bus}]
-    set low_hi [expr {$var_y - $var_pad_lo}]
-    set inner [expr {$sign * ([lindex $var_fingers 0] - 0.65)}]
-    set outer [expr {$sign * ([lindex $var_fingers end] + 0.65)}]
-    set res_x [expr {$sign * ($var_well + 1.6)}]
-    # each gate pad gets three Via1 on a wider Metal1 pad, above and below
-    foreach x $var_fingers {
-        set fx [expr {$sign * $x}]
-        place varactor $fx $var_y
-        foreach side {-1 1} {
-            set py [expr {$var_y + $side * ($var_half + 0.22)}]
-            rect m1 [expr {$fx - 0.61}] [expr {$py - 0.105}] [expr {$fx + 0.61}] [expr {$py + 0.105}]
-            foreach dx {-0.46 0.46} {
-                rect via1 [expr {$fx + $dx - 0.1}] [expr {$py - 0.1}] [expr {$fx + $dx + 0.1}] [expr {$py + 0.1}]
+    set inner [expr {$sign * ([lindex $var_centres 0] - $var_row)}]
+    set outer [expr {$sign * ([lindex $var_centres end] + $var_row)}]
+    set res_x [expr {$sign * ($var_outer + 1.6)}]
+    foreach c $var_centres {
+        set cx [expr {$sign * $c}]
+        place varactor $cx $var_y
+        rf_device rfpmos $cx $var_y
+        # sources and drains to the bands
+        foreach dx [list [expr {-$var_row}] 0 $var_row] {
+            foreach band $var_bands {
+                set yb [expr {$var_y + $band}]
+                incr band_via2 [vias via2 [expr {$cx + $dx - 0.1}] [expr {$yb - $band_h / 2.0}] [expr {$cx + $dx + 0.1}] [expr {$yb + $band_h / 2.0}]]
             }
         }
+        # gate rows out to the buses
+        rect m2 [expr {$cx - $var_row}] [expr {$var_y + $var_half + 0.075}] [expr {$cx + $var_row}] $bus_lo
+        rect m2 [expr {$cx - $var_row}] $low_hi [expr {$cx + $var_row}] [expr {$var_y - $var_half - 0.075}]
     }
     rect m2 $inner $bus_lo [expr {$res_x + $sign * 0.25}] $bus_hi
-    rect m2 $inner $low_lo $outer $low_hi
-    # straps join the lower bar to the upper one, which steps up to the coupling capacitor's plate
-    set strap_via2($sign) 0
-    foreach x $var_fingers {
-        set sx [expr {$sign * $x}]
-        rect m3 [expr {$sx - $strap_w / 2.0}] $low_lo [expr {$sx + $strap_w / 2.0}] $bus_hi
-        incr strap_via2($sign) [vias via2 [expr {$sx - $strap_w / 2.0}] $low_lo [expr {$sx + $strap_w / 2.0}] $low_hi]
+    set bus_vias($sign) [stack m2 m4 $inner $bus_lo $outer $bus_hi]
+    stack m2 m4 $inner $low_lo $outer $low_hi
+    set var_straps 0
+    for {set k 1} {$k < $var_devices} {incr k} {
+        set tx [expr {$sign * $k * $var_pitch}]
+        rect m4 [expr {$tx - 0.3}] $low_lo [expr {$tx + 0.3}] $bus_hi
+        incr var_straps
     }
     set tab_in [expr {$sign * $xs}]
-    set tab_out [expr {$sign * ([lindex $var_fingers end] + 0.215)}]
+    set tab_out $outer
     rect m5 $tab_in $bus_lo $tab_out $couple_bottom
-    lassign [stack m2 m4 $tab_in $bus_lo $tab_out $bus_hi] n2 n3
-    set n4 [vias via4 $tab_in $bus_lo $tab_out $bus_hi]
-    set var_via2($sign) $n2
-    set var_via3($sign) $n3
-    set var_via4($sign) $n4
+    set var_via4($sign) [vias via4 $tab_in $bus_lo $tab_out $bus_hi]
     set var_tab($sign) [list $tab_in $tab_out $bus_lo]
 
     # gate resistor to vdd beside the well
@@ -613,17 +825,18 @@ foreach sign {-1 1} {
     set vdd_head($sign) [list $res_x [expr {$ry - $var_res_l / 2.0 - 0.28}]]
 }
 
-# bank rows: capacitor per side under its spine, switch on the axis, bent bias resistors outside
-set row_pitch [expr {max($bank_cap + 1.8, $switch_w + 1.3)}]
+# bank rows: capacitor per side under its spine, switch on the axis, bent bias resistors outside.
+# The switches' guard rings abut from row to row and join rails of Metal1 beside them.
 set cap_m5 [expr {$bank_cap + 1.2}]
-set bank_top [expr {$var_y - $var_pad_lo - $var_bus - 1.5}]
+set row_pitch [expr {max($bank_cap + 1.8, 2 * $switch_ring_y - $ring_w)}]
+set bank_top [expr {$low_lo - 1.5}]
 set switch_half [expr {$switch_w / 2.0}]
 set switch_pad [list [expr {-$switch_half - 0.365}] [expr {-$switch_half - 0.075}]]
 foreach bit {0 1 2} { set sw_line($bit) [expr {($bit - 1) * 0.51}] }
 set rows [llength $bank_order]
 set row_y {}
-for {set r 0} {$r < $rows} {incr r} { lappend row_y [expr {$bank_top - $switch_half - 0.3 - $r * $row_pitch}] }
-set bank_bottom [expr {[lindex $row_y end] - $switch_half - 0.6}]
+for {set r 0} {$r < $rows} {incr r} { lappend row_y [expr {$bank_top - $switch_ring_y - 0.5 - $r * $row_pitch}] }
+set bank_bottom [expr {[lindex $row_y end] - $switch_ring_y - 0.3}]
 set res_x0 [expr {$spine_out + 1.7}]
 set res_span [expr {$bank_res_b * ($res_w + $res_ps)}]
 set res_out [expr {$res_x0 + $bank_res_l + 0.5}]
@@ -637,6 +850,9 @@ for {set r 0} {$r < $rows} {incr r} {
     set y [lindex $row_y $r]
     set bit [lindex $bank_order $r]
     place switch 0 $y
+    rf_device rfnmos 0 $y
+    # the upper contact row, unused, grows to Metal2's minimum area
+    rect m2 -0.3 [expr {$y - [lindex $switch_pad 1]}] 0.3 [expr {$y - [lindex $switch_pad 0]}]
     foreach sign {-1 1} {
         set cx [expr {$sign * ($xs + $cap_m5 / 2.0)}]
         place bank_cap $cx $y
@@ -650,9 +866,11 @@ for {set r 0} {$r < $rows} {incr r} {
         rect m5 [expr {$sign * ($xs + 0.1)}] [expr {$y - $bar_h}] [expr {$sign * ($xs - 1.5)}] [expr {$y + $bar_h}]
         set u_stack($sign) [stack m3 m5 [expr {$sign * ($xs - 0.2)}] [expr {$y - $bar_h}] [expr {$sign * ($xs - 1.5)}] [expr {$y + $bar_h}]]
 
-        # ties beside the switch
-        rect psd [expr {$sign * 1.4}] [expr {$y - $switch_half + 0.1}] [expr {$sign * 1.7}] [expr {$y + $switch_half - 0.1}]
-        rect psc [expr {$sign * 1.47}] [expr {$y - $switch_half + 0.2}] [expr {$sign * 1.63}] [expr {$y + $switch_half - 0.2}]
+        # guard ring to the rail, in stubs narrow enough to keep the ring beside the gate ring a
+        # plain line (M1.e)
+        foreach dy {-2.0 2.0} {
+            rect m1 [expr {$sign * ($switch_ring_x - 0.2)}] [expr {$y + $dy - 0.14}] [expr {$sign * 1.7}] [expr {$y + $dy + 0.14}]
+        }
 
         # bias resistor, mirrored, inner head to the plate and outer head to the bias line
         set ry [expr {$y + $res_span / 2.0}]
@@ -684,24 +902,21 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # spines, TopMetal2 from the top edge down over the bank
-foreach sign {-1 1} bar [list $dp_bar $dn_bar] {
+foreach sign {-1 1} {
     set xa [expr {$sign * $spine_in}]
     set xb [expr {$sign * $spine_out}]
     rect m7 $xa $bank_bottom $xb $top_edge
-    set spine_via6($sign) [vias via6 $xb [lindex $bar 0] $xa [lindex $bar 1]]
+    set spine_via6($sign) [vias via6 $xb $coll_lo $xa $coll_hi]
 }
 
-# axis lines: vtail on Metal4 above the bank and Metal5 through it, vss on Metal3 above the bank,
-# which the bank's tie rails join at its top
+# axis lines: vtail on Metal4 above the bank and Metal5 through it, iref on TopMetal1 down to the
+# periphery; the bank's tie rails
 set periphery_top [expr {$bank_bottom - 2.5}]
-rect m4 -0.15 $bank_top 0.15 [expr {$vtail_drop + 0.5}]
+rect m4 -0.15 $bank_top 0.15 [lindex $vtail_bar 0]
 rect m5 -0.2 $periphery_top 0.2 [expr {$bank_top + 0.6}]
-vias via4 -0.15 $bank_top 0.15 [expr {$bank_top + 0.6}]
-rect m3 -0.2 [expr {$bank_top - 0.5}] 0.2 [lindex $vss_bar 0]
-rect m3 -1.7 [expr {$bank_top - 0.5}] 1.7 $bank_top
+set vtail_via4 [vias via4 -0.15 $bank_top 0.15 [expr {$bank_top + 0.6}]]
 foreach sign {-1 1} {
     rect m1 [expr {$sign * 1.4}] $periphery_top [expr {$sign * 1.7}] $bank_top
-    stack m1 m3 [expr {$sign * 1.4}] [expr {$bank_top - 0.5}] [expr {$sign * 1.7}] $bank_top
 }
 
 # periphery: pmos row over nmos row, a channel of Metal3 tracks between them for drains
@@ -795,9 +1010,12 @@ rect m1 $rail_x0 [lindex $rail 0] $rail_x1 [lindex $rail 1]
 set mid_m5 [expr {$mid_cap + 1.2}]
 set mid_top [expr {$nmos_y - 9.5}]
 set mid_cy [expr {$mid_top - $mid_m5 / 2.0}]
-set bottom_edge [expr {$mid_top - $mid_m5 - 1.0}]
 place mid_cap 0 $mid_cy
 set plate [expr {$mid_cap / 2.0 - 0.2}]
+# the vss pin, TopMetal2 along the bottom edge under the capacitor's plate
+set vss_pin_h 3.0
+set bottom_edge [expr {$mid_cy - $plate - 2.0 - $vss_pin_h}]
+set vss_pin_top [expr {$bottom_edge + $vss_pin_h}]
 vias via6 [expr {-$plate}] [expr {$mid_cy - $plate}] $plate [expr {$mid_cy + $plate}]
 rect m7 [expr {-$plate}] [expr {$mid_cy - $plate}] $plate [expr {$mid_cy + $plate}]
 
@@ -812,15 +1030,36 @@ foreach k {0 1 2} {
 set port_x(sleep) -15.9
 riser $port_x(sleep) $bottom_edge [expr {[track_y gp sleep] + 0.2}] {gp sleep gn sleep}
 set port_x(vdd) -16.8
-riser $port_x(vdd) $bottom_edge [expr {[track_y sd vdd] + 0.2}] {sd vdd}
-set port_x(vss) 16.2
-riser $port_x(vss) $bottom_edge [expr {[track_y sd vss] + 0.2}] {sd vss}
-stack m1 m4 [expr {$port_x(vss) - 0.3}] [lindex $rail 0] [expr {$port_x(vss) + 0.3}] [lindex $rail 1]
+set vdd_riser_w 1.0
+set vdd_track [track_y sd vdd]
+rect m4 [expr {$port_x(vdd) - $vdd_riser_w / 2.0}] $bottom_edge [expr {$port_x(vdd) + $vdd_riser_w / 2.0}] [expr {$vdd_track + 0.2}]
+set vdd_track_via3 [vias via3 [expr {$port_x(vdd) - $vdd_riser_w / 2.0}] [expr {$vdd_track - 0.125}] [expr {$port_x(vdd) + $vdd_riser_w / 2.0}] [expr {$vdd_track + 0.125}]]
+reach sd vdd [expr {$port_x(vdd) - $vdd_riser_w / 2.0 + 0.15}]
+reach sd vdd [expr {$port_x(vdd) + $vdd_riser_w / 2.0 - 0.15}]
+# the periphery's vss, a wide riser to the vss pin
+set vss_x 16.2
+set vss_riser_w 1.0
+set vss_track [track_y sd vss]
+rect m4 [expr {$vss_x - $vss_riser_w / 2.0}] $bottom_edge [expr {$vss_x + $vss_riser_w / 2.0}] [expr {$vss_track + 0.2}]
+set vss_track_via3 [vias via3 [expr {$vss_x - $vss_riser_w / 2.0}] [expr {$vss_track - 0.125}] [expr {$vss_x + $vss_riser_w / 2.0}] [expr {$vss_track + 0.125}]]
+reach sd vss [expr {$vss_x - $vss_riser_w / 2.0 + 0.15}]
+reach sd vss [expr {$vss_x + $vss_riser_w / 2.0 - 0.15}]
+set vss_pin_cuts [stack m4 m7 [expr {$vss_x - 1.0}] $bottom_edge [expr {$vss_x + 1.0}] $vss_pin_top]
+stack m1 m4 [expr {$vss_x - 0.3}] [lindex $rail 0] [expr {$vss_x + 0.3}] [lindex $rail 1]
 set port_x(vtail) -2.0
 rect m5 -2.3 [expr {$periphery_top - 0.6}] 0.2 $periphery_top
 vias via4 -2.3 [expr {$periphery_top - 0.6}] -1.7 $periphery_top
 riser $port_x(vtail) $bottom_edge $periphery_top {sd vtail}
 rect m4 -2.3 [expr {$periphery_top - 0.6}] -1.7 $periphery_top
+
+# iref from TopMetal1 down to a wide Metal4 riser beside the divider capacitor's tab
+set iref_riser [list 2.0 3.6]
+set iref_drop_y [list [expr {$mid_top + 1.2}] [expr {$mid_top + 5.2}]]
+rect m6 [expr {-$iref_half}] [lindex $iref_drop_y 0] [lindex $iref_riser 1] [lindex $iref_drop_y 1]
+set iref_low_cuts [stack m4 m6 [lindex $iref_riser 0] [lindex $iref_drop_y 0] [lindex $iref_riser 1] [lindex $iref_drop_y 1]]
+set iref_riser_via3 [lindex [stack m3 m4 [lindex $iref_riser 0] $bottom_edge [lindex $iref_riser 1] [lindex $iref_drop_y 0]] 0]
+rect m6 [expr {-$iref_half}] [lindex $iref_drop_y 0] $iref_half $iref_drop_lo
+set port_x(iref) [expr {([lindex $iref_riser 0] + [lindex $iref_riser 1]) / 2.0}]
 
 # the bank's tie rails reach the periphery's vss on Metal4
 stack m1 m4 1.4 [expr {$periphery_top + 0.3}] 1.7 [expr {$periphery_top + 1.0}]
@@ -873,9 +1112,9 @@ foreach sign {-1 1} {
     rect m4 $x [expr {$y - 0.15}] [expr {$sign * ($vdd_line + 0.15)}] [expr {$y + 0.15}]
     riser [expr {$sign * $vdd_line}] [expr {[track_y sd vdd] - 0.2}] [expr {$y + 0.15}] {sd vdd}
 }
-set tune_y [expr {$var_y - $var_half / 2.0}]
-set tune_x [expr {$var_edge}]
-lassign [stack m2 m4 [expr {$tune_x - 0.15}] [expr {$tune_y - 0.3}] [expr {$tune_x + 0.15}] [expr {$tune_y + 0.3}]] tune_via2 tune_via3
+set tune_y [expr {$var_y + [lindex $var_bands 1]}]
+set tune_x [expr {$var_devices * $var_pitch}]
+set tune_via3 [lindex [stack m3 m4 [expr {$tune_x - 0.15}] [expr {$tune_y - 0.3}] [expr {$tune_x + 0.15}] [expr {$tune_y + 0.3}]] 0]
 rect m4 $tune_x [expr {$tune_y - 0.3}] [expr {$vtune_line + 0.15}] [expr {$tune_y + 0.3}]
 set port_x(vtune) $vtune_line
 riser $vtune_line $bottom_edge [expr {$tune_y + 0.3}] {}
@@ -905,42 +1144,49 @@ foreach {name layer x} [list dp m7 [expr {-$spine_x}] dn m7 $spine_x \
     port_label $name $layer [expr {$x - 1.0}] [expr {$top_edge - 1.0}] [expr {$x + 1.0}] $top_edge
 }
 foreach name {code0 code1 code2} k {0 1 2} { set port_x($name) $code_x($k) }
-foreach name {vtail sleep vtune code0 code1 code2 vdd vss} {
+foreach name {vtail sleep vtune code0 code1 code2 vdd} {
     port_label $name m4 [expr {$port_x($name) - 0.15}] $bottom_edge [expr {$port_x($name) + 0.15}] [expr {$bottom_edge + 1.0}]
+}
+port_label iref m4 [lindex $iref_riser 0] $bottom_edge [lindex $iref_riser 1] [expr {$bottom_edge + 1.0}]
+port_label vss m7 [expr {-$strap_out}] $bottom_edge $strap_out $vss_pin_top
+
+# straps from the collector's landings down to the vss pin
+foreach sign {-1 1} {
+    rect m7 [expr {$sign * $strap_in}] $vss_pin_top [expr {$sign * $strap_out}] $coll_top
 }
 
 # wire resistance of the tank paths, from the drawn widths, lengths and via counts
 
-set spine_w [expr {$spine_out - $spine_in}]
 set strip_via1 [expr {int((2 * $strip_top - 0.1 + 0.22) / 0.41)}]
-foreach sign {-1 1} side {A B} drain {dp dn} gate {gp gn} bar [list $dp_bar $dn_bar] \
-        stack [list $gp_stack $gn_stack] bus_via2 [list $gp_via2 $gn_via2] varactor {vgp vgn} {
+set coll_y [expr {($coll_lo + $coll_hi) / 2.0}]
+set along [expr {2.0 * $strip_top / 3.0}]
+foreach sign {-1 1} side {A B} drain {dp dn} gate {gp gn} varactor {vgp vgn} {
+    set cx [expr {$sign * $spine_x}]
     set n [llength $drain_x($side)]
-    set bar_y [expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}]
-    lassign $drain_vias($side) n2 n3 n4
-    set along [expr {2.0 * $strip_top / 3.0}]
+    lassign $drain_vias n2 n3 n4
 
-    # pair: spine, TopVia2 and TopVia1 down to the collector, along it to the strips, down each
-    # strip's Metal5 step, and along the strips, whose current comes in evenly over their length
-    segment ${drain}_pair [list m7 [expr {$top_edge - $bar_y}] $spine_w]
+    # pair: spine, TopVia2 and TopVia1 down to the collector, down each drain's Metal5 step, and
+    # along the strips, whose current comes in evenly over their length
+    segment ${drain}_pair [list m7 [expr {$top_edge - $coll_y}] $spine_w]
     segment ${drain}_pair [list via6 $spine_via6($sign)]
     segment ${drain}_pair [list via5 $collector_via5($sign)]
-    segment ${drain}_pair [list m5 [tap_length [expr {$sign * $spine_in}] $drain_x($side)] $lane_h]
-    set lane_y [expr {[lindex $dp_bar 1] - $lane_h / 2.0}]
-    segment ${drain}_pair [list m5 [expr {$lane_y - $strip_top + $step_h / 2.0}] 0.62 $n]
+    segment ${drain}_pair [list m5 [expr {$coll_lo - $strip_top + $step_h / 2.0}] 0.62 $n]
     segment ${drain}_pair [list via4 [expr {$n * $n4}]]
     segment ${drain}_pair [list m4 $along 0.2 $n] [list m3 $along 0.2 $n] [list m2 $along 0.2 $n] [list m1 $along 0.26 $n]
     foreach type {via3 via2 via1} count [list $n3 $n2 $strip_via1] {
         segment ${drain}_pair [list $type [expr {$n * $count}]]
     }
 
-    # gate: exit down the stack, along the bus to the pads
-    lassign $stack n3 n4 n5 n6
-    segment ${gate}_gate [list m7 [expr {$top_edge - $sign * -($pad_lo + $exit_h / 2.0)}] $exit_w]
-    foreach type {via6 via5 via4 via3} count [list $n6 $n5 $n4 $n3] { segment ${gate}_gate [list $type $count] }
-    segment ${gate}_gate [list m3 [tap_length [expr {$sign * ($exit_x + $exit_w / 2.0)}] $fingers($side)] $bus_h]
-    segment ${gate}_gate [list via2 $bus_via2]
-    segment ${gate}_gate [list via1 $pad_via1]
+    # gate: exit down the stack, out along both rows to the ring, and the rows' Via1
+    lassign $gate_stack($sign) n2 n3 n4 n5 n6
+    segment ${gate}_gate [list m7 $top_edge $exit_w]
+    foreach type {via6 via5 via4 via3 via2} count [list $n6 $n5 $n4 $n3 $n2] { segment ${gate}_gate [list $type $count] }
+    set ring_edge [expr {$spine_x + $ring_x + 0.3}]
+    segment ${gate}_gate [list m2 [expr {$exit_x - $ring_edge}] $exit_h 2] [list m3 [expr {$exit_x - $ring_edge}] $exit_h 2]
+    set gates {}
+    for {set f 0} {$f < $pair_nf} {incr f} { lappend gates [expr {$spine_x + ($f - ($pair_nf - 1) / 2.0) * $pair_pitch}] }
+    segment ${gate}_gate [list m2 [tap_length $ring_edge $gates] [expr {$gate_hi - $gate_lo}] 2]
+    segment ${gate}_gate [list via1 [expr {2 * $row_via1}]]
 
     # bank: spine past the rows, each capacitor's TopVia2, its bottom plate to the switch
     lassign $u_stack($sign) n3 n4
@@ -956,20 +1202,26 @@ foreach sign {-1 1} side {A B} drain {dp dn} gate {gp gn} bar [list $dp_bar $dn_
     segment ${drain}_coupling [list m7 [expr {$couple_m5 / 2.0}] $couple_m5]
     segment ${drain}_coupling [list via6 $couple_via6($sign)]
 
-    # varactor: bottom plate down the tab into the gate bars, then across the vtune plane to the axis
+    # varactor: bottom plate down the tab to the upper bus, along it, into each device's upper
+    # contact row, with the lower rows beside them through the straps; then through the ring
+    # columns, fed at both ends, and across the vtune grid to the axis
     lassign $var_tab($sign) tab_in tab_out bus_lo
     set tab_w [expr {abs($tab_out - $tab_in)}]
+    lassign $bus_vias($sign) n2 n3
+    set reach [expr {$bus_lo - $var_y - $var_half - 0.365}]
     segment ${varactor}_varactor [list m5 [expr {$couple_bottom - $bus_lo + $couple_m5 / 2.0}] $tab_w]
     segment ${varactor}_varactor [list via4 $var_via4($sign)]
-    segment ${varactor}_varactor [list via3 $var_via3($sign)]
-    segment ${varactor}_varactor [list via2 $var_via2($sign)]
-    set along [tap_length [expr {($xs + [lindex $var_fingers end]) / 2.0}] $var_fingers]
-    segment ${varactor}_varactor [list m2 $along $var_bus] [list m3 $along $var_bus] [list m4 $along $var_bus] [list m5 $along $var_bus]
-    # upper pads, with the lower ones through the straps beside them
-    segment ${varactor}_varactor [list via1 [expr {3 * $var_nf}]] \
-        [list chain [list m3 [expr {2 * $var_pad_lo + $var_bus}] $strap_w $var_nf] [list via2 $strap_via2($sign)] [list via1 [expr {3 * $var_nf}]]]
-    segment ${varactor}_varactor [list via1 [expr {$var_nf * $plate_via1}]]
-    segment ${varactor}_varactor [list m2 [tap_length 0 $var_fingers] [expr {2 * $plane_h}]]
+    set on_bus [tap_length [expr {($xs + abs($tab_out)) / 2.0}] $var_centres]
+    segment ${varactor}_varactor [list m4 $on_bus $var_bus] [list m3 $on_bus $var_bus] [list m2 $on_bus $var_bus]
+    segment ${varactor}_varactor [list via3 $n3]
+    segment ${varactor}_varactor [list via2 $n2]
+    segment ${varactor}_varactor [list chain [list m2 $reach [expr {2 * $var_row}] $var_devices] [list via1 [expr {$var_devices * $var_row_via1}]]] \
+        [list chain [list m4 [expr {$bus_hi - $low_lo}] 0.6 $var_straps] [list via3 $n3] [list via2 $n2] \
+            [list m2 $reach [expr {2 * $var_row}] $var_devices] [list via1 [expr {$var_devices * $var_row_via1}]]]
+    segment ${varactor}_varactor [list m1 [expr {$var_w / 12.0}] 0.16 [expr {$var_devices + 1}]]
+    segment ${varactor}_varactor [list via1 [expr {2 * ($var_devices + 1) * [lindex $pad_vias 0]}]]
+    segment ${varactor}_varactor [list via2 [expr {2 * ($var_devices + 1) * [lindex $pad_vias 1]}]]
+    segment ${varactor}_varactor [list m3 [tap_length 0 $var_centres] $band_h [llength $var_bands]]
 
     # fixed capacitor whose top plate is on this side: spine to its top plate, bottom plate
     # across the axis, up through the landing onto the other spine
@@ -1001,7 +1253,7 @@ set share(pair) 70.0
 set total [expr {$share(bank) + $share(varactor) + 2 * $share(fixed) + $share(pair)}]
 foreach branch [array names share] { set weight($branch) [expr {pow($share($branch) / $total, 2)}] }
 foreach drain {dp dn} varactor {vgp vgn} other {dn dp} {
-    # weights 0.263 bank, 0.100 varactor, 0.0029 for each fixed capacitor, 0.0040 pair;
+    # weights 0.27 bank, 0.10 varactor, 0.002 for each fixed capacitor, 0.004 pair;
     # a fixed capacitor's path runs from drain to drain, so half of it is this side's
     set ohm [expr {$weight(bank) * [path_ohm ${drain}_bank] \
         + $weight(varactor) * ([path_ohm ${drain}_coupling] + [path_ohm ${varactor}_varactor]) \
@@ -1016,6 +1268,116 @@ foreach gate {gp gn} {
     puts "wire_${gate}_ohm = [format %.4f [path_ohm ${gate}_gate]]"
 }
 
+# spine inductance of each drain port: the branches leave the spine at their taps with the same
+# shares of the port's current, and the other spine carries the mirror current
+foreach sign {-1 1} drain {dp dn} {
+    set taps [list [list [expr {$top_edge - $coll_y}] [expr {$share(pair) / $total}]]]
+    foreach band $bands {
+        lappend taps [list [expr {$top_edge - ([lindex $band 0] + [lindex $band 1]) / 2.0}] [expr {$share(fixed) / $total}]]
+    }
+    lappend taps [list [expr {$top_edge - $couple_y}] [expr {$share(varactor) / $total}]]
+    foreach y $row_y {
+        lappend taps [list [expr {$top_edge - $y}] [expr {$share(bank) / $rows / $total}]]
+    }
+    puts "wire_${drain}: spine [format %.2f $spine_w] um wide, [format %.1f [expr {$top_edge - [lindex $row_y end]}]] um to the last row, pitch [format %.2f [expr {2 * $spine_x}]] um"
+    puts "wire_${drain}_nh = [format %.4f [spine_nh $taps $spine_w $spine_thickness [expr {2 * $spine_x}]]]"
+}
+
+# dc paths at ff currents, from each device's ties or strips to its pin
+
+# tail's return: across the collector to both straps, TopVia2 onto them and down to the vss pin
+set half_taps {}
+foreach sx [concat $tail_sources $input_sources] { if {$sx > 0} { lappend half_taps $sx } }
+set across [tap_length $strap_in $half_taps]
+set return_ma [expr {$tail_ma + $input_ma}]
+dc_segment tail_return $return_ma [list m1 $across 4.0 2] [list m2 $across 4.0 2] [list m3 $across 4.0 2] \
+    [list m4 $across 4.0 2] [list m5 $across 4.0 2] [list m6 [tap_length $strap_in [lmap v $half_taps {expr {max($v, $m6_slot)}}]] 4.0 2]
+foreach type {via3 via4 via5} {
+    dc_segment tail_return $return_ma [list $type [dict get $collector_cuts $type]]
+}
+dc_segment tail_return $return_ma [list via6 [expr {2 * $strap_via6}]]
+dc_segment tail_return $return_ma [list m7 [expr {$coll_top - $vss_pin_top}] $strap_w 2]
+
+# the pair's tail path: a side's sources carry the whole tail, the middle one twice the outer ones'
+# share, down their leads, along the tail bar and up the tail's drains
+set tail_along [expr {2.0 * $tail_strip_top / 3.0}]
+lassign $source_vias s2 s3
+dc_segment tail $tail_ma -peak 1.5 [list m1 $along 0.26 3] [list m2 $along 0.2 3] [list m3 $along 0.2 3] [list m4 $along 0.2 3]
+dc_segment tail $tail_ma -peak 1.5 [list via1 [expr {3 * $strip_via1}]]
+dc_segment tail $tail_ma -peak 1.5 [list via2 [expr {3 * $s2}]]
+dc_segment tail $tail_ma -peak 1.5 [list via3 [expr {3 * $s3}]]
+set lead [expr {$lead_top - [lindex $tail_bar 1]}]
+dc_segment tail $tail_ma -peak 1.5 [list m3 $lead $lead_w 3] [list m4 $lead $lead_w 3]
+set on_bar [tap_length $spine_x $tail_drains]
+dc_segment tail $tail_ma [list m3 $on_bar 2.0] [list m4 $on_bar 2.0]
+dc_segment tail $tail_ma [list via3 $tail_bar_via3]
+set up [expr {[lindex $tail_bar 0] - $ta - $tail_strip_top}]
+set drains [llength $tail_drains]
+dc_segment tail $tail_ma [list m3 $up 0.2 $drains] [list m4 $up 0.2 $drains]
+dc_segment tail $tail_ma [list m1 $tail_along 0.3 $drains] [list m2 $tail_along 0.2 $drains] \
+    [list m3 $tail_along 0.2 $drains] [list m4 $tail_along 0.2 $drains]
+dc_segment tail $tail_ma [list via3 [expr {$drains * $tail_drain_via3}]]
+dc_segment tail $tail_ma [list via2 [expr {$drains * $tail_drain_via2}]]
+# the tail's sources, down to the collector: the middle source of a group carries two fingers
+set sources [llength $tail_sources]
+set down [expr {$ta - $tail_strip_top - $coll_top}]
+dc_segment tail_sources $tail_ma -peak 1.5 [list m1 $tail_along 0.3 $sources] [list m2 $tail_along 0.2 $sources] \
+    [list m3 $tail_along 0.2 $sources]
+dc_segment tail_sources $tail_ma -peak 1.5 [list via2 [expr {$sources * $tail_source_via2}]]
+dc_segment tail_sources $tail_ma -peak 1.5 [list m3 $down 0.2 $sources]
+
+# drains: the whole tail through one side, from the pin down the spine to the strips
+foreach sign {-1 1} side {A B} drain {dp dn} {
+    set n [llength $drain_x($side)]
+    lassign $drain_vias n2 n3 n4
+    dc_segment $drain $tail_ma [list m7 [expr {$top_edge - $coll_y}] $spine_w]
+    dc_segment $drain $tail_ma [list via6 $spine_via6($sign)]
+    dc_segment $drain $tail_ma [list via5 $collector_via5($sign)]
+    dc_segment $drain $tail_ma [list m5 [expr {$coll_lo - $strip_top + $step_h / 2.0}] 0.62 $n]
+    dc_segment $drain $tail_ma [list via4 [expr {$n * $n4}]]
+    dc_segment $drain $tail_ma [list m4 $along 0.2 $n] [list m3 $along 0.2 $n] [list m2 $along 0.2 $n] [list m1 $along 0.26 $n]
+    foreach type {via3 via2 via1} count [list $n3 $n2 $strip_via1] {
+        dc_segment $drain $tail_ma [list $type [expr {$n * $count}]]
+    }
+}
+
+# iref: the input fingers' current from the pin, up the riser, along TopMetal1 and the iref bar
+set drops [llength $input_drains]
+set riser_w [expr {[lindex $iref_riser 1] - [lindex $iref_riser 0]}]
+dc_segment iref $input_ma [list m3 [expr {[lindex $iref_drop_y 0] - $bottom_edge}] $riser_w] \
+    [list m4 [expr {[lindex $iref_drop_y 0] - $bottom_edge}] $riser_w]
+foreach type {via4 via5} count $iref_low_cuts { dc_segment iref $input_ma [list $type $count] }
+dc_segment iref $input_ma [list m6 [expr {$iref_drop_lo - [lindex $iref_drop_y 0]}] $iref_w]
+foreach type {via2 via3 via4 via5} count $iref_drop { dc_segment iref $input_ma [list $type $count] }
+dc_segment iref $input_ma [list m2 [tap_length 0 $input_drains] [expr {[lindex $iref_bar 1] - [lindex $iref_bar 0]}]]
+dc_segment iref $input_ma [list m2 [expr {[lindex $iref_bar 0] - $ta - $tail_via}] 0.2 $drops]
+
+# vtail carries no dc while running; its line is reported for the record
+dc_segment vtail 0.0 [list m4 [expr {$periphery_top - $bottom_edge}] 0.3]
+dc_segment vtail 0.0 [list via4 $vtail_via4]
+dc_segment vtail 0.0 [list m5 [expr {$bank_top - $periphery_top}] 0.4]
+dc_segment vtail 0.0 [list m4 [expr {[lindex $vtail_bar 0] - $bank_top}] 0.3]
+dc_segment vtail 0.0 [list m2 [tap_length 0 [lmap {a b} $group_edges {expr {($a + $b) / 2.0}}]] [expr {[lindex $vtail_bar 1] - [lindex $vtail_bar 0]}]]
+
+# the periphery's supplies: the divider's current through the risers and one track each
+lassign $vss_pin_cuts n4 n5 n6
+dc_segment vss $periphery_ma [list m4 [expr {$vss_track - $vss_pin_top}] $vss_riser_w]
+foreach type {via4 via5 via6} count [list $n4 $n5 $n6] { dc_segment vss $periphery_ma [list $type $count] }
+dc_segment vss $periphery_ma [list via3 $vss_track_via3]
+dc_segment vss $periphery_ma [list m3 [expr {abs($vss_x - $xd)}] 0.25]
+dc_segment vss $periphery_ma [list via2 1]
+dc_segment vdd $periphery_ma [list m4 [expr {$vdd_track - $bottom_edge}] $vdd_riser_w]
+dc_segment vdd $periphery_ma [list via3 $vdd_track_via3]
+dc_segment vdd $periphery_ma [list m3 [expr {abs($port_x(vdd) - $row_hi(0))}] 0.25]
+dc_segment vdd $periphery_ma [list via2 1]
+dc_report
+
+# rf devices for the kit's lvs deck, which reads a device as rf only inside a tie ring that
+# carries its text; layout/rfmark.py puts the texts into the GDS
+set channel [open [file join $out core_rf.txt] w]
+foreach device $rf_devices { puts $channel [join $device " "] }
+close $channel
+puts "rf devices: [llength $rf_devices]"
 # files first: after Magic's rule check, its GDS output lacks the pSD of the resistors
 select top cell
 lassign [select bbox] x1 y1 x2 y2

@@ -8,8 +8,10 @@ xenan ena enx vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xenbp enb ena vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xenbn enb ena vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* input diode, three fingers of the tail device's sixteen
-xinput iref iref vss vss sg13_lv_nmos w=12u l=2u ng=3 as=3.04p ad=1.52p ps=16.76u pd=8.76u
+* buffer bias
+* the mirror's input diode is in the core's tail array. the buffer's sinks
+* still mirror it through vbuf, whose resistor carries no dc, so their gates
+* sit at the diode's level
 xbias iref vbuf vss rppd w=0.5u l=38u b=0
 
 * tail filter

@@ -1,4 +1,4 @@
-.subckt core dp dn gp gn vtail sleep vtune code0 code1 code2 vdd vss
+.subckt core dp dn gp gn vtail iref sleep vtune code0 code1 code2 vdd vss
 
 * cross-coupled pair, gates on the gate windings
 * 72u/0.13u reaches the bias gm at about 0.55 mA a device at tt, so the
@@ -22,6 +22,13 @@ xm2_4 dn gn tail vss sg13_lv_nmos w=18u l=0.13u ng=1 rfmode=1 as=3.42p ad=3.42p 
 * follows vdd minus the pair's vgs, and the overdrive of about 0.2 V keeps
 * threshold mismatch against the mirror input small
 xm3 tail vtail vss vss sg13_lv_nmos w=64u l=2u ng=16 as=13p ad=12.2p ps=77.1u pd=69.1u
+
+* mirror input, three fingers of the tail's finger inside the tail's array
+* they share the tail's source ties, so the mirror ratio sees neither the drop
+* on the return to the vss pin nor a gradient across the array
+xinput_1 iref iref vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.013p ad=0.507p ps=5.587u pd=2.92u
+xinput_2 iref iref vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.013p ad=0.507p ps=5.587u pd=2.92u
+xinput_3 iref iref vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.013p ad=0.507p ps=5.587u pd=2.92u
 
 * power-down pull-down
 xm4 vtail sleep vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

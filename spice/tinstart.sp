@@ -6,16 +6,25 @@
 xtp dp_tank gn_tank vdd xfmr
 xtn dn_tank gp_tank vdd xfmr
 
-* wire resistance of the drawn core, which its capacitance-only extraction
-* leaves out: the port lines wire_dp_ohm to wire_gn_ohm that make layout prints
-* (build/layout/core.log), each tank branch weighted by the square of its share
-* of the port's current at code 7
-rwdp dp_tank dp 0.153
-rwdn dn_tank dn 0.153
-rwgp gp_tank gp 2.28
-rwgn gn_tank gn 2.35
+* wire resistance and spine inductance of the drawn core, which its
+* capacitance-only extraction leaves out: the port lines wire_dp_ohm to
+* wire_gn_ohm, wire_dp_nh and wire_dn_nh that make layout prints
+* (build/layout/core.log), each tank branch weighted by its share of the
+* port's current at code 7
+rwdp dp_tank dp_spine 0.224
+lwdp dp_spine dp 0.0223n
+rwdn dn_tank dn_spine 0.224
+lwdn dn_spine dn 0.0223n
+rwgp gp_tank gp 1.70
+rwgn gn_tank gn 1.70
 
-xcore dp dn gp gn vtail sleep vtune code0 code1 code2 vdd vss core
+* the core's dc returns from the same report: the tail's return to the vss
+* pin (dc_tail_return_ohm) and the iref line (dc_iref_ohm), whose drop the
+* filter passes on to vtail
+rwvss core_vss vss 0.299
+rwiref iref core_iref 5.65
+
+xcore dp dn gp gn vtail core_iref sleep vtune code0 code1 code2 vdd core_vss core
 xref vdd vss awake sleep iref bias_ref
 xmirror vdd vss en ena enb sleep awake iref vtail vbuf bias_mirror
 xbuffer dp dn vbuf outp outn vdd vss buffer

@@ -1,21 +1,25 @@
-tinstart core alone, code 7 at mid fine voltage, tail from a mirror diode at 146 uA
+tinstart core alone, code 7 at mid fine voltage, tail from the core's mirror input at 146 uA
 .include ../spice/xfmr.sp
 
 vsupply vdd 0 {vdd}
 
-* tank and the core's wire resistance, as in the top
+* tank and the core's wires, as in the top
 xtp dp_tank gn_tank vdd xfmr
 xtn dn_tank gp_tank vdd xfmr
-rwdp dp_tank dp 0.153
-rwdn dn_tank dn 0.153
-rwgp gp_tank gp 2.28
-rwgn gn_tank gn 2.35
-xcore dp dn gp gn vtail sleep vtune code0 code1 code2 vdd 0 core
+rwdp dp_tank dp_spine 0.224
+lwdp dp_spine dp 0.0223n
+rwdn dn_tank dn_spine 0.224
+lwdn dn_spine dn 0.0223n
+rwgp gp_tank gp 1.70
+rwgn gn_tank gn 1.70
+rwvss core_vss 0 0.299
+xcore dp dn gp gn vtail core_iref sleep vtune code0 code1 code2 vdd core_vss core
 
-* tail bias: a copy of the mirror's input device, fed with the least
-* reference current of the corners (ss, 1.08 V, -40 C)
+* tail bias: the least reference current of the corners (ss, 1.08 V, -40 C)
+* into the core's own mirror input, with vtail joined to it as the filter
+* joins them in the top
 iref vdd vtail 146u
-xdiode vtail vtail 0 0 sg13_lv_nmos w=12u l=2u ng=3 as=3.04p ad=1.52p ps=16.76u pd=8.76u
+rwiref vtail core_iref 5.65
 
 * awake, code 7, mid fine voltage
 vsleep sleep 0 0

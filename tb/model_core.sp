@@ -4,18 +4,21 @@ tinstart core and tank at held tail currents
 vsupply vdd 0 {vdd}
 xtp dp_tank gn_tank vdd xfmr
 xtn dn_tank gp_tank vdd xfmr
-rwdp dp_tank dp 0.153
-rwdn dn_tank dn 0.153
-rwgp gp_tank gp 2.28
-rwgn gn_tank gn 2.35
-xcore dp dn gp gn vtail sleep vtune code0 code1 code2 vdd 0 core
+rwdp dp_tank dp_spine 0.224
+lwdp dp_spine dp 0.0223n
+rwdn dn_tank dn_spine 0.224
+lwdn dn_spine dn 0.0223n
+rwgp gp_tank gp 1.70
+rwgn gn_tank gn 1.70
+rwvss core_vss 0 0.299
+xcore dp dn gp gn vtail core_iref sleep vtune code0 code1 code2 vdd core_vss core
 
-* tail from a copy of the mirror's input device: idiode at the operating
+* tail from the core's own mirror input, vtail joined to it: idiode at the operating
 * point, start times idiode from 0.5 ns, 1.3 times idiode from t_high, then
 * cut by sleep from t_off. a held run at a lower current starts from the
 * settled one, because at ss a start there stopped with timestep too small
 iref vdd vtail pwl(0 {idiode} 0.5n {idiode} 0.7n {start*idiode} {t_high} {start*idiode} {t_high+0.2n} {1.3*idiode} {t_off} {1.3*idiode} {t_off+0.2n} 0)
-xdiode vtail vtail 0 0 sg13_lv_nmos w=12u l=2u ng=3 as=3.04p ad=1.52p ps=16.76u pd=8.76u
+rwiref vtail core_iref 5.65
 vsleep sleep 0 pwl(0 0 {t_off} 0 {t_off+0.1n} {vdd})
 
 * code 7, mid fine voltage

@@ -37,12 +37,18 @@ iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 veno eno 0 {vdd}
 xtpo dpo_tank gno_tank vdd xfmr
 xtno dno_tank gpo_tank vdd xfmr
-rwdpo dpo_tank dpo 0.153
-rwdno dno_tank dno 0.153
-rwgpo gpo_tank gpo 2.28
-rwgno gno_tank gno 2.35
-xcoreo dpo dno vdd vdd vtailo sleepo vtune code0 code1 code2 vdd 0 core
-xcoreg vdd vdd gpo gno vtailo sleepo vtune code0 code1 code2 vdd 0 core
+rwdpo dpo_tank dpo_spine 0.224
+lwdpo dpo_spine dpo 0.0223n
+rwdno dno_tank dno_spine 0.224
+lwdno dno_spine dno 0.0223n
+rwgpo gpo_tank gpo 1.70
+rwgno gno_tank gno 1.70
+rwvsso core_vsso 0 0.299
+rwirefo irefo core_irefo 5.65
+xcoreo dpo dno vdd vdd vtailo core_irefo sleepo vtune code0 code1 code2 vdd core_vsso core
+* the second core's mirror input is held off, so the reference feeds the
+* first one's alone, as in the top
+xcoreg vdd vdd gpo gno vtailo 0 sleepo vtune code0 code1 code2 vdd 0 core
 xrefo vdd 0 awakeo sleepo irefo bias_ref
 xmirroro vdd 0 eno enao enbo sleepo awakeo irefo vtailo vbufo bias_mirror
 xbuffero dpo dno vbufo outpo outno vdd 0 buffer

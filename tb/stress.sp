@@ -33,7 +33,8 @@ iseed xdut.dn xdut.dp pulse(0 300u 5.05n 10p 10p 10p 1)
 * they are saved by name, because save all also keeps the internal nodes of
 * every PSP instance, about 2300 vectors and 300 MB
 * core
-save v(code0) v(code1) v(code2) v(vdd) v(vtune) v(xdut.dn) v(xdut.dp) v(xdut.gn) v(xdut.gp)
+save v(code0) v(code1) v(code2) v(vdd) v(vtune) v(xdut.core_iref) v(xdut.core_vss)
+save v(xdut.dn) v(xdut.dp) v(xdut.gn) v(xdut.gp)
 save v(xdut.sleep) v(xdut.vtail) v(xdut.xcore.bias0) v(xdut.xcore.bias1) v(xdut.xcore.bias2)
 save v(xdut.xcore.code0b) v(xdut.xcore.code1b) v(xdut.xcore.code2b) v(xdut.xcore.midtop)
 save v(xdut.xcore.sw0) v(xdut.xcore.sw1) v(xdut.xcore.sw2) v(xdut.xcore.tail) v(xdut.xcore.u0a1)

@@ -9,11 +9,15 @@ vbuffer vdd_buffer 0 {vdd}
 
 xtp dp_tank gn_tank vdd_core xfmr
 xtn dn_tank gp_tank vdd_core xfmr
-rwdp dp_tank dp 0.153
-rwdn dn_tank dn 0.153
-rwgp gp_tank gp 2.28
-rwgn gn_tank gn 2.35
-xcore dp dn gp gn vtail sleep vtune code0 code1 code2 vdd_core 0 core
+rwdp dp_tank dp_spine 0.224
+lwdp dp_spine dp 0.0223n
+rwdn dn_tank dn_spine 0.224
+lwdn dn_spine dn 0.0223n
+rwgp gp_tank gp 1.70
+rwgn gn_tank gn 1.70
+rwvss core_vss 0 0.299
+rwiref iref core_iref 5.65
+xcore dp dn gp gn vtail core_iref sleep vtune code0 code1 code2 vdd_core core_vss core
 xref vdd_ref 0 awake sleep iref bias_ref
 xmirror vdd_mirror 0 en ena enb sleep awake iref vtail vbuf bias_mirror
 xbuffer dp dn vbuf outp outn vdd_buffer 0 buffer

@@ -12,12 +12,18 @@ veno eno 0 {vdd}
 
 xtpo dpo_tank gno_tank vdd xfmr
 xtno dno_tank gpo_tank vdd xfmr
-rwdpo dpo_tank dpo {max(wire*0.153, 1u)}
-rwdno dno_tank dno {max(wire*0.153, 1u)}
-rwgpo gpo_tank gpo {max(wire*2.28, 1u)}
-rwgno gno_tank gno {max(wire*2.35, 1u)}
-xcoreo dpo dno vdd vdd vtailo sleepo vtune code code code vdd 0 core
-xcoreg vdd vdd gpo gno vtailo sleepo vtune code code code vdd 0 core
+rwdpo dpo_tank dpo_spine {max(wire*0.224, 1u)}
+lwdpo dpo_spine dpo 0.0223n
+rwdno dno_tank dno_spine {max(wire*0.224, 1u)}
+lwdno dno_spine dno 0.0223n
+rwgpo gpo_tank gpo {max(wire*1.70, 1u)}
+rwgno gno_tank gno {max(wire*1.70, 1u)}
+rwvsso core_vsso 0 0.299
+rwirefo irefo core_irefo 5.65
+xcoreo dpo dno vdd vdd vtailo core_irefo sleepo vtune code code code vdd core_vsso core
+* the second core's mirror input is held off, so the reference feeds the
+* first one's alone, as in the top
+xcoreg vdd vdd gpo gno vtailo 0 sleepo vtune code code code vdd 0 core
 xrefo vdd 0 awakeo sleepo irefo bias_ref
 xmirroro vdd 0 eno enao enbo sleepo awakeo irefo vtailo vbufo bias_mirror
 * followers = 0 leaves the followers biased but cuts them off the tank

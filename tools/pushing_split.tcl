@@ -32,7 +32,7 @@ namespace eval pushing_split {
         {^\.subckt tinstart } {^\.subckt tinstart vdd } {.subckt tinstart_split vdd_tank vdd_var vdd_bank vdd_bias vdd_buffer }
         {^\.ends tinstart$} {tinstart$} {tinstart_split}
         {^xt[pn] } {\mvdd\M} {vdd_tank}
-        {^xcore } {vdd vss core$} {vdd_var vdd_bank vss core_split}
+        {^xcore } {vdd (\S+) core$} {vdd_var vdd_bank \1 core_split}
         {^x(ref|mirror) } {\mvdd\M} {vdd_bias}
         {^xbuffer } {\mvdd\M} {vdd_buffer}
     }
