@@ -491,22 +491,25 @@ set exit_w 4.0
 
 # pair: one rf device a side under its spine, xm1 (dp, gp) left and xm2 (dn, gn) right. Sources
 # are the outer and middle strips, drains the two between, stepping up to the collector under the
-# spine; both carry Metal3 and Metal4 over their whole length, as the middle source carries two
-# fingers' current
+# spine. The drains and the middle source, which carries two fingers' current, keep Metal3 and
+# Metal4 over their whole length; the outer sources take them only at their end towards the tail,
+# so that less of them faces the drains
 
 set half [expr {$pair_w / 2.0}]
 set strip_top [expr {$half - 0.07}]
 set gate_lo [expr {$half + 0.075}]
 set gate_hi [expr {$half + 0.365}]
-set step_h 6.0
+set step_h 3.0
+set step_w 0.5
+set source_h 4.0
 set collector_h 4.0
 set coll_lo [expr {$ring_y + 0.6}]
 set coll_hi [expr {$coll_lo + $collector_h}]
 set top_edge [expr {$coll_hi + 0.5}]
 set lead_w 0.6
 set lead_top [expr {-$gate_hi - 0.05}]
-set tail_bar [list [expr {-$ring_y - 2.7}] [expr {-$ring_y - 0.7}]]
-set exit_h 1.0
+set exit_h 4.0
+set tail_bar [list [expr {-$gate_lo - $exit_h - 2.4}] [expr {-$gate_lo - $exit_h - 0.4}]]
 
 set strips {}
 foreach sign {-1 1} side {A B} {
@@ -523,21 +526,23 @@ set drain_x(B) {}
 set source_x {}
 foreach strip $strips {
     lassign $strip x kind sign
-    rect m3 [expr {$x - 0.1}] [expr {-$strip_top}] [expr {$x + 0.1}] $strip_top
-    rect m4 [expr {$x - 0.1}] [expr {-$strip_top}] [expr {$x + 0.1}] $strip_top
-    set n2 [vias via2 [expr {$x - 0.1}] [expr {-$strip_top}] [expr {$x + 0.1}] $strip_top]
-    set n3 [vias via3 [expr {$x - 0.1}] [expr {-$strip_top}] [expr {$x + 0.1}] $strip_top]
+    set middle [expr {abs($x - $sign * $spine_x) < 0.1}]
+    set top [expr {$kind eq "S" && !$middle ? $source_h - $strip_top : $strip_top}]
+    rect m3 [expr {$x - 0.1}] [expr {-$strip_top}] [expr {$x + 0.1}] $top
+    rect m4 [expr {$x - 0.1}] [expr {-$strip_top}] [expr {$x + 0.1}] $top
+    set n2 [vias via2 [expr {$x - 0.1}] [expr {-$strip_top + 0.1}] [expr {$x + 0.1}] [expr {$top - 0.1}]]
+    set n3 [vias via3 [expr {$x - 0.1}] [expr {-$strip_top + 0.1}] [expr {$x + 0.1}] [expr {$top - 0.1}]]
     if {$kind eq "S"} {
         # leads down to the tail bar, wider once past the drains' ends
         lappend source_x $x
         rect m3 [expr {$x - 0.1}] $lead_top [expr {$x + 0.1}] [expr {-$strip_top}]
         rect m4 [expr {$x - 0.1}] $lead_top [expr {$x + 0.1}] [expr {-$strip_top}]
         stack m3 m4 [expr {$x - $lead_w / 2.0}] [lindex $tail_bar 1] [expr {$x + $lead_w / 2.0}] $lead_top
-        set source_vias [list $n2 $n3]
+        set source_vias([expr {$middle ? "middle" : "outer"}]) [list $n2 $n3]
         continue
     }
     lappend drain_x($kind) $x
-    rect m5 [expr {$x - 0.31}] [expr {$strip_top - $step_h}] [expr {$x + 0.31}] $coll_lo
+    rect m5 [expr {$x - $step_w / 2.0}] [expr {$strip_top - $step_h}] [expr {$x + $step_w / 2.0}] $coll_lo
     set n4 [vias via4 [expr {$x - 0.1}] [expr {$strip_top - $step_h}] [expr {$x + 0.1}] $strip_top]
     set drain_vias [list $n2 $n3 $n4]
 }
@@ -550,7 +555,8 @@ foreach sign {-1 1} {
 }
 
 # gates: both contact rows of each ring run out on Metal2 and Metal3 to a stack beside the spine,
-# and TopMetal2 from there to the top edge; both exits are alike, which keeps gp and gn alike
+# which TopMetal2 joins on its way to the top edge; both exits are alike, which keeps gp and gn
+# alike
 foreach sign {-1 1} {
     set cx [expr {$sign * $spine_x}]
     set inner [expr {$cx - $sign * ($pair_nf / 2.0 * $pair_pitch)}]
@@ -563,8 +569,11 @@ foreach sign {-1 1} {
         rect m2 $inner $ya [expr {$sign * $exit_x}] $yb
         stack m2 m3 $outer $ya [expr {$sign * $exit_x}] $yc
     }
-    set gate_stack($sign) [stack m2 m7 [expr {$sign * $exit_x}] [expr {-$gate_lo - $exit_h}] $far [expr {$gate_lo + $exit_h}]]
-    rect m7 [expr {$sign * $exit_x}] 0 $far $top_edge
+    foreach vertical {-1 1} {
+        set gate_stack($sign,$vertical) [stack m2 m7 [expr {$sign * $exit_x}] [expr {$vertical * $gate_lo}] $far \
+            [expr {$vertical * ($gate_lo + $exit_h)}]]
+    }
+    rect m7 [expr {$sign * $exit_x}] [expr {-$gate_lo - $exit_h}] $far $top_edge
 }
 
 # each ring to the tail's ties on a Metal5 line beside it
@@ -745,10 +754,11 @@ foreach sign {-1 1} {
 }
 
 # varactors: rf devices of two fingers in a row across the axis, neighbours sharing a side of
-# their guard rings. The ring columns carry vtune on Metal3, from pads at their ends, to bands
+# their guard rings. The ring columns carry vtune on Metal3, from pads at their ends, to two bands
 # across the sources and drains, so the two sides' accumulation currents meet through that grid.
-# Each device's gate rows run out to a bus above and one below, which Metal4 straps over the
-# inner ring columns join; the upper bus steps up to the coupling capacitor's plate
+# Each device's upper gate row runs out to a bus, which steps up to the coupling capacitor's
+# plate; the gate ring feeds the lower row. Straps and a lower bus were left out, as with the
+# ring they put about 100 fF a side between the gates and vtune
 set var_pitch [expr {2 * $var_ring_x - $ring_w}]
 set var_devices [expr {$var_nf / $var_group}]
 set var_bus 1.2
@@ -762,8 +772,8 @@ set var_outer [expr {[lindex $var_centres end] + $var_well_x}]
 rect nwell [expr {-$var_outer}] [expr {$var_y - $var_well_y}] $var_outer [expr {$var_y + $var_well_y}]
 set column_pad [list [expr {$var_ring_y - 0.23}] [expr {$var_ring_y + 0.9}]]
 set column_top [lindex $column_pad 1]
-set var_bands {-8 -4 0 4 8}
-set band_h 1.0
+set var_bands {-5 5}
+set band_h 0.6
 set band_via2 0
 for {set k [expr {-$var_devices}]} {$k <= $var_devices} {incr k} {
     set tx [expr {$k * $var_pitch}]
@@ -781,8 +791,6 @@ foreach band $var_bands {
 
 set bus_lo [expr {$var_y + $bus_rel}]
 set bus_hi [expr {$bus_lo + $var_bus}]
-set low_lo [expr {$var_y - $bus_rel - $var_bus}]
-set low_hi [expr {$var_y - $bus_rel}]
 foreach sign {-1 1} {
     set inner [expr {$sign * ([lindex $var_centres 0] - $var_row)}]
     set outer [expr {$sign * ([lindex $var_centres end] + $var_row)}]
@@ -798,19 +806,10 @@ foreach sign {-1 1} {
                 incr band_via2 [vias via2 [expr {$cx + $dx - 0.1}] [expr {$yb - $band_h / 2.0}] [expr {$cx + $dx + 0.1}] [expr {$yb + $band_h / 2.0}]]
             }
         }
-        # gate rows out to the buses
         rect m2 [expr {$cx - $var_row}] [expr {$var_y + $var_half + 0.075}] [expr {$cx + $var_row}] $bus_lo
-        rect m2 [expr {$cx - $var_row}] $low_hi [expr {$cx + $var_row}] [expr {$var_y - $var_half - 0.075}]
     }
     rect m2 $inner $bus_lo [expr {$res_x + $sign * 0.25}] $bus_hi
     set bus_vias($sign) [stack m2 m4 $inner $bus_lo $outer $bus_hi]
-    stack m2 m4 $inner $low_lo $outer $low_hi
-    set var_straps 0
-    for {set k 1} {$k < $var_devices} {incr k} {
-        set tx [expr {$sign * $k * $var_pitch}]
-        rect m4 [expr {$tx - 0.3}] $low_lo [expr {$tx + 0.3}] $bus_hi
-        incr var_straps
-    }
     set tab_in [expr {$sign * $xs}]
     set tab_out $outer
     rect m5 $tab_in $bus_lo $tab_out $couple_bottom
@@ -829,7 +828,7 @@ foreach sign {-1 1} {
 # The switches' guard rings abut from row to row and join rails of Metal1 beside them.
 set cap_m5 [expr {$bank_cap + 1.2}]
 set row_pitch [expr {max($bank_cap + 1.8, 2 * $switch_ring_y - $ring_w)}]
-set bank_top [expr {$low_lo - 1.5}]
+set bank_top [expr {$var_y - $column_top - 1.5}]
 set switch_half [expr {$switch_w / 2.0}]
 set switch_pad [list [expr {-$switch_half - 0.365}] [expr {-$switch_half - 0.075}]]
 foreach bit {0 1 2} { set sw_line($bit) [expr {($bit - 1) * 0.51}] }
@@ -1112,7 +1111,7 @@ foreach sign {-1 1} {
     rect m4 $x [expr {$y - 0.15}] [expr {$sign * ($vdd_line + 0.15)}] [expr {$y + 0.15}]
     riser [expr {$sign * $vdd_line}] [expr {[track_y sd vdd] - 0.2}] [expr {$y + 0.15}] {sd vdd}
 }
-set tune_y [expr {$var_y + [lindex $var_bands 1]}]
+set tune_y [expr {$var_y + [lindex $var_bands 0]}]
 set tune_x [expr {$var_devices * $var_pitch}]
 set tune_via3 [lindex [stack m3 m4 [expr {$tune_x - 0.15}] [expr {$tune_y - 0.3}] [expr {$tune_x + 0.15}] [expr {$tune_y + 0.3}]] 0]
 rect m4 $tune_x [expr {$tune_y - 0.3}] [expr {$vtune_line + 0.15}] [expr {$tune_y + 0.3}]
@@ -1170,23 +1169,24 @@ foreach sign {-1 1} side {A B} drain {dp dn} gate {gp gn} varactor {vgp vgn} {
     segment ${drain}_pair [list m7 [expr {$top_edge - $coll_y}] $spine_w]
     segment ${drain}_pair [list via6 $spine_via6($sign)]
     segment ${drain}_pair [list via5 $collector_via5($sign)]
-    segment ${drain}_pair [list m5 [expr {$coll_lo - $strip_top + $step_h / 2.0}] 0.62 $n]
+    segment ${drain}_pair [list m5 [expr {$coll_lo - $strip_top + $step_h / 2.0}] $step_w $n]
     segment ${drain}_pair [list via4 [expr {$n * $n4}]]
     segment ${drain}_pair [list m4 $along 0.2 $n] [list m3 $along 0.2 $n] [list m2 $along 0.2 $n] [list m1 $along 0.26 $n]
     foreach type {via3 via2 via1} count [list $n3 $n2 $strip_via1] {
         segment ${drain}_pair [list $type [expr {$n * $count}]]
     }
 
-    # gate: exit down the stack, out along both rows to the ring, and the rows' Via1
-    lassign $gate_stack($sign) n2 n3 n4 n5 n6
-    segment ${gate}_gate [list m7 $top_edge $exit_w]
-    foreach type {via6 via5 via4 via3 via2} count [list $n6 $n5 $n4 $n3 $n2] { segment ${gate}_gate [list $type $count] }
+    # gate: exit down to the upper row's stack, or on to the lower row's, each out along its row to
+    # the ring, and the rows' Via1
     set ring_edge [expr {$spine_x + $ring_x + 0.3}]
-    segment ${gate}_gate [list m2 [expr {$exit_x - $ring_edge}] $exit_h 2] [list m3 [expr {$exit_x - $ring_edge}] $exit_h 2]
     set gates {}
     for {set f 0} {$f < $pair_nf} {incr f} { lappend gates [expr {$spine_x + ($f - ($pair_nf - 1) / 2.0) * $pair_pitch}] }
-    segment ${gate}_gate [list m2 [tap_length $ring_edge $gates] [expr {$gate_hi - $gate_lo}] 2]
-    segment ${gate}_gate [list via1 [expr {2 * $row_via1}]]
+    set row {}
+    foreach type {via6 via5 via4 via3 via2} index {4 3 2 1 0} { lappend row [list $type [lindex $gate_stack($sign,1) $index]] }
+    lappend row [list m2 [expr {$exit_x - $ring_edge}] $exit_h] [list m3 [expr {$exit_x - $ring_edge}] $exit_h]
+    lappend row [list m2 [tap_length $ring_edge $gates] [expr {$gate_hi - $gate_lo}]] [list via1 $row_via1]
+    segment ${gate}_gate [list m7 [expr {$top_edge - $gate_lo - $exit_h / 2.0}] $exit_w]
+    segment ${gate}_gate [list chain {*}$row] [list chain [list m7 [expr {2 * $gate_lo + $exit_h}] $exit_w] {*}$row]
 
     # bank: spine past the rows, each capacitor's TopVia2, its bottom plate to the switch
     lassign $u_stack($sign) n3 n4
@@ -1202,9 +1202,8 @@ foreach sign {-1 1} side {A B} drain {dp dn} gate {gp gn} varactor {vgp vgn} {
     segment ${drain}_coupling [list m7 [expr {$couple_m5 / 2.0}] $couple_m5]
     segment ${drain}_coupling [list via6 $couple_via6($sign)]
 
-    # varactor: bottom plate down the tab to the upper bus, along it, into each device's upper
-    # contact row, with the lower rows beside them through the straps; then through the ring
-    # columns, fed at both ends, and across the vtune grid to the axis
+    # varactor: bottom plate down the tab to the bus, along it, into each device's upper contact
+    # row; then through the ring columns, fed at both ends, and across the vtune grid to the axis
     lassign $var_tab($sign) tab_in tab_out bus_lo
     set tab_w [expr {abs($tab_out - $tab_in)}]
     lassign $bus_vias($sign) n2 n3
@@ -1215,9 +1214,8 @@ foreach sign {-1 1} side {A B} drain {dp dn} gate {gp gn} varactor {vgp vgn} {
     segment ${varactor}_varactor [list m4 $on_bus $var_bus] [list m3 $on_bus $var_bus] [list m2 $on_bus $var_bus]
     segment ${varactor}_varactor [list via3 $n3]
     segment ${varactor}_varactor [list via2 $n2]
-    segment ${varactor}_varactor [list chain [list m2 $reach [expr {2 * $var_row}] $var_devices] [list via1 [expr {$var_devices * $var_row_via1}]]] \
-        [list chain [list m4 [expr {$bus_hi - $low_lo}] 0.6 $var_straps] [list via3 $n3] [list via2 $n2] \
-            [list m2 $reach [expr {2 * $var_row}] $var_devices] [list via1 [expr {$var_devices * $var_row_via1}]]]
+    segment ${varactor}_varactor [list m2 $reach [expr {2 * $var_row}] $var_devices]
+    segment ${varactor}_varactor [list via1 [expr {$var_devices * $var_row_via1}]]
     segment ${varactor}_varactor [list m1 [expr {$var_w / 12.0}] 0.16 [expr {$var_devices + 1}]]
     segment ${varactor}_varactor [list via1 [expr {2 * ($var_devices + 1) * [lindex $pad_vias 0]}]]
     segment ${varactor}_varactor [list via2 [expr {2 * ($var_devices + 1) * [lindex $pad_vias 1]}]]
@@ -1298,16 +1296,17 @@ foreach type {via3 via4 via5} {
 dc_segment tail_return $return_ma [list via6 [expr {2 * $strap_via6}]]
 dc_segment tail_return $return_ma [list m7 [expr {$coll_top - $vss_pin_top}] $strap_w 2]
 
-# the pair's tail path: a side's sources carry the whole tail, the middle one twice the outer ones'
-# share, down their leads, along the tail bar and up the tail's drains
+# the pair's tail path: a side's sources carry the whole tail, half of it in the middle one, down
+# its lead, along the tail bar and up the tail's drains
 set tail_along [expr {2.0 * $tail_strip_top / 3.0}]
-lassign $source_vias s2 s3
-dc_segment tail $tail_ma -peak 1.5 [list m1 $along 0.26 3] [list m2 $along 0.2 3] [list m3 $along 0.2 3] [list m4 $along 0.2 3]
-dc_segment tail $tail_ma -peak 1.5 [list via1 [expr {3 * $strip_via1}]]
-dc_segment tail $tail_ma -peak 1.5 [list via2 [expr {3 * $s2}]]
-dc_segment tail $tail_ma -peak 1.5 [list via3 [expr {3 * $s3}]]
+set half_ma [expr {$tail_ma / 2.0}]
+lassign $source_vias(middle) s2 s3
+dc_segment tail $half_ma [list m1 $along 0.26] [list m2 $along 0.2] [list m3 $along 0.2] [list m4 $along 0.2]
+dc_segment tail $half_ma [list via1 $strip_via1]
+dc_segment tail $half_ma [list via2 $s2]
+dc_segment tail $half_ma [list via3 $s3]
 set lead [expr {$lead_top - [lindex $tail_bar 1]}]
-dc_segment tail $tail_ma -peak 1.5 [list m3 $lead $lead_w 3] [list m4 $lead $lead_w 3]
+dc_segment tail $half_ma [list m3 $lead $lead_w] [list m4 $lead $lead_w]
 set on_bar [tap_length $spine_x $tail_drains]
 dc_segment tail $tail_ma [list m3 $on_bar 2.0] [list m4 $on_bar 2.0]
 dc_segment tail $tail_ma [list via3 $tail_bar_via3]
@@ -1318,6 +1317,14 @@ dc_segment tail $tail_ma [list m1 $tail_along 0.3 $drains] [list m2 $tail_along 
     [list m3 $tail_along 0.2 $drains] [list m4 $tail_along 0.2 $drains]
 dc_segment tail $tail_ma [list via3 [expr {$drains * $tail_drain_via3}]]
 dc_segment tail $tail_ma [list via2 [expr {$drains * $tail_drain_via2}]]
+# an outer source of the pair: a quarter of the tail along Metal1 and Metal2 to its stacked end
+lassign $source_vias(outer) s2 s3
+set quarter_ma [expr {$tail_ma / 4.0}]
+set upper [expr {2.0 * $strip_top - $source_h}]
+dc_segment tail_outer $quarter_ma [list m1 [expr {$upper / 3.0}] 0.26] [list m2 [expr {$upper / 3.0}] 0.2]
+dc_segment tail_outer $quarter_ma [list via2 $s2]
+dc_segment tail_outer $quarter_ma [list m3 [expr {$source_h / 2.0}] 0.2] [list m4 [expr {$source_h / 2.0}] 0.2]
+
 # the tail's sources, down to the collector: the middle source of a group carries two fingers
 set sources [llength $tail_sources]
 set down [expr {$ta - $tail_strip_top - $coll_top}]
@@ -1333,7 +1340,7 @@ foreach sign {-1 1} side {A B} drain {dp dn} {
     dc_segment $drain $tail_ma [list m7 [expr {$top_edge - $coll_y}] $spine_w]
     dc_segment $drain $tail_ma [list via6 $spine_via6($sign)]
     dc_segment $drain $tail_ma [list via5 $collector_via5($sign)]
-    dc_segment $drain $tail_ma [list m5 [expr {$coll_lo - $strip_top + $step_h / 2.0}] 0.62 $n]
+    dc_segment $drain $tail_ma [list m5 [expr {$coll_lo - $strip_top + $step_h / 2.0}] $step_w $n]
     dc_segment $drain $tail_ma [list via4 [expr {$n * $n4}]]
     dc_segment $drain $tail_ma [list m4 $along 0.2 $n] [list m3 $along 0.2 $n] [list m2 $along 0.2 $n] [list m1 $along 0.26 $n]
     foreach type {via3 via2 via1} count [list $n3 $n2 $strip_via1] {

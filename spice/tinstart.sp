@@ -11,18 +11,18 @@ xtn dn_tank gp_tank vdd xfmr
 * wire_gn_ohm, wire_dp_nh and wire_dn_nh that make layout prints
 * (build/layout/core.log), each tank branch weighted by its share of the
 * port's current at code 7
-rwdp dp_tank dp_spine 0.224
-lwdp dp_spine dp 0.0223n
-rwdn dn_tank dn_spine 0.224
-lwdn dn_spine dn 0.0223n
-rwgp gp_tank gp 1.70
-rwgn gn_tank gn 1.70
+rwdp dp_tank dp_spine 0.279
+lwdp dp_spine dp 0.0231n
+rwdn dn_tank dn_spine 0.279
+lwdn dn_spine dn 0.0231n
+rwgp gp_tank gp 1.95
+rwgn gn_tank gn 1.95
 
 * the core's dc returns from the same report: the tail's return to the vss
 * pin (dc_tail_return_ohm) and the iref line (dc_iref_ohm), whose drop the
 * filter passes on to vtail
-rwvss core_vss vss 0.299
-rwiref iref core_iref 5.65
+rwvss core_vss vss 0.297
+rwiref iref core_iref 5.63
 
 xcore dp dn gp gn vtail core_iref sleep vtune code0 code1 code2 vdd core_vss core
 xref vdd vss awake sleep iref bias_ref

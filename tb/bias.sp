@@ -12,8 +12,8 @@ xmirror vdd 0 en ena enb sleep awake iref vtail vbuf bias_mirror
 xcore dp dn gp gn vtail core_iref sleep vtune code0 code1 code2 vdd core_vss core
 
 * the core's dc returns, as in the top
-rwvss core_vss 0 0.299
-rwiref iref core_iref 5.65
+rwvss core_vss 0 0.297
+rwiref iref core_iref 5.63
 
 * tank at dc, drain currents read by the drain sources
 vdrainp vdd dp 0

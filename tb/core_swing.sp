@@ -6,20 +6,20 @@ vsupply vdd 0 {vdd}
 * tank and the core's wires, as in the top
 xtp dp_tank gn_tank vdd xfmr
 xtn dn_tank gp_tank vdd xfmr
-rwdp dp_tank dp_spine 0.224
-lwdp dp_spine dp 0.0223n
-rwdn dn_tank dn_spine 0.224
-lwdn dn_spine dn 0.0223n
-rwgp gp_tank gp 1.70
-rwgn gn_tank gn 1.70
-rwvss core_vss 0 0.299
+rwdp dp_tank dp_spine 0.279
+lwdp dp_spine dp 0.0231n
+rwdn dn_tank dn_spine 0.279
+lwdn dn_spine dn 0.0231n
+rwgp gp_tank gp 1.95
+rwgn gn_tank gn 1.95
+rwvss core_vss 0 0.297
 xcore dp dn gp gn vtail core_iref sleep vtune code0 code1 code2 vdd core_vss core
 
 * tail bias: the least reference current of the corners (ss, 1.08 V, -40 C)
 * into the core's own mirror input, with vtail joined to it as the filter
 * joins them in the top
 iref vdd vtail 146u
-rwiref vtail core_iref 5.65
+rwiref vtail core_iref 5.63
 
 * awake, code 7, mid fine voltage
 vsleep sleep 0 0

@@ -5,7 +5,7 @@ xmirror vdd 0 en ena enb sleep awake iref vtail vbuf bias_mirror
 
 * the mirror's input fingers, which the core holds, behind the iref line as
 * in the top, so that iref does not rise towards vdd
-rwiref iref core_iref 5.65
+rwiref iref core_iref 5.63
 xinput_1 core_iref core_iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.013p ad=0.507p ps=5.587u pd=2.92u
 xinput_2 core_iref core_iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.013p ad=0.507p ps=5.587u pd=2.92u
 xinput_3 core_iref core_iref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.013p ad=0.507p ps=5.587u pd=2.92u

@@ -4,13 +4,13 @@ tinstart core and tank at held tail currents
 vsupply vdd 0 {vdd}
 xtp dp_tank gn_tank vdd xfmr
 xtn dn_tank gp_tank vdd xfmr
-rwdp dp_tank dp_spine 0.224
-lwdp dp_spine dp 0.0223n
-rwdn dn_tank dn_spine 0.224
-lwdn dn_spine dn 0.0223n
-rwgp gp_tank gp 1.70
-rwgn gn_tank gn 1.70
-rwvss core_vss 0 0.299
+rwdp dp_tank dp_spine 0.279
+lwdp dp_spine dp 0.0231n
+rwdn dn_tank dn_spine 0.279
+lwdn dn_spine dn 0.0231n
+rwgp gp_tank gp 1.95
+rwgn gn_tank gn 1.95
+rwvss core_vss 0 0.297
 xcore dp dn gp gn vtail core_iref sleep vtune code0 code1 code2 vdd core_vss core
 
 * tail from the core's own mirror input, vtail joined to it: idiode at the operating
@@ -18,7 +18,7 @@ xcore dp dn gp gn vtail core_iref sleep vtune code0 code1 code2 vdd core_vss cor
 * cut by sleep from t_off. a held run at a lower current starts from the
 * settled one, because at ss a start there stopped with timestep too small
 iref vdd vtail pwl(0 {idiode} 0.5n {idiode} 0.7n {start*idiode} {t_high} {start*idiode} {t_high+0.2n} {1.3*idiode} {t_off} {1.3*idiode} {t_off+0.2n} 0)
-rwiref vtail core_iref 5.65
+rwiref vtail core_iref 5.63
 vsleep sleep 0 pwl(0 0 {t_off} 0 {t_off+0.1n} {vdd})
 
 * code 7, mid fine voltage

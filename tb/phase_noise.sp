@@ -37,15 +37,17 @@ iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 veno eno 0 {vdd}
 xtpo dpo_tank gno_tank vdd xfmr
 xtno dno_tank gpo_tank vdd xfmr
-rwdpo dpo_tank dpo_spine 0.224
-lwdpo dpo_spine dpo 0.0223n
-rwdno dno_tank dno_spine 0.224
-lwdno dno_spine dno 0.0223n
-rwgpo gpo_tank gpo 1.70
-rwgno gno_tank gno 1.70
-rwvsso core_vsso 0 0.299
-rwirefo irefo core_irefo 5.65
-xcoreo dpo dno vdd vdd vtailo core_irefo sleepo vtune code0 code1 code2 vdd core_vsso core
+rwdpo dpo_tank dpo_spine 0.279
+lwdpo dpo_spine dpo 0.0231n
+rwdno dno_tank dno_spine 0.279
+lwdno dno_spine dno 0.0231n
+rwgpo gpo_tank gpo 1.95
+rwgno gno_tank gno 1.95
+rwirefo irefo core_irefo 5.63
+* the copy's core returns to ground directly. with the tail's 0.3 ohm return
+* in series the transient stopped at its first step at ss, timestep too small
+* at that node, and the return moves the operating point by under 1 mV
+xcoreo dpo dno vdd vdd vtailo core_irefo sleepo vtune code0 code1 code2 vdd 0 core
 * the second core's mirror input is held off, so the reference feeds the
 * first one's alone, as in the top
 xcoreg vdd vdd gpo gno vtailo 0 sleepo vtune code0 code1 code2 vdd 0 core

@@ -9,14 +9,14 @@ vbuffer vdd_buffer 0 {vdd}
 
 xtp dp_tank gn_tank vdd_core xfmr
 xtn dn_tank gp_tank vdd_core xfmr
-rwdp dp_tank dp_spine 0.224
-lwdp dp_spine dp 0.0223n
-rwdn dn_tank dn_spine 0.224
-lwdn dn_spine dn 0.0223n
-rwgp gp_tank gp 1.70
-rwgn gn_tank gn 1.70
-rwvss core_vss 0 0.299
-rwiref iref core_iref 5.65
+rwdp dp_tank dp_spine 0.279
+lwdp dp_spine dp 0.0231n
+rwdn dn_tank dn_spine 0.279
+lwdn dn_spine dn 0.0231n
+rwgp gp_tank gp 1.95
+rwgn gn_tank gn 1.95
+rwvss core_vss 0 0.297
+rwiref iref core_iref 5.63
 xcore dp dn gp gn vtail core_iref sleep vtune code0 code1 code2 vdd_core core_vss core
 xref vdd_ref 0 awake sleep iref bias_ref
 xmirror vdd_mirror 0 en ena enb sleep awake iref vtail vbuf bias_mirror

@@ -12,15 +12,15 @@ veno eno 0 {vdd}
 
 xtpo dpo_tank gno_tank vdd xfmr
 xtno dno_tank gpo_tank vdd xfmr
-rwdpo dpo_tank dpo_spine {max(wire*0.224, 1u)}
-lwdpo dpo_spine dpo 0.0223n
-rwdno dno_tank dno_spine {max(wire*0.224, 1u)}
-lwdno dno_spine dno 0.0223n
-rwgpo gpo_tank gpo {max(wire*1.70, 1u)}
-rwgno gno_tank gno {max(wire*1.70, 1u)}
-rwvsso core_vsso 0 0.299
-rwirefo irefo core_irefo 5.65
-xcoreo dpo dno vdd vdd vtailo core_irefo sleepo vtune code code code vdd core_vsso core
+rwdpo dpo_tank dpo_spine {max(wire*0.279, 1u)}
+lwdpo dpo_spine dpo 0.0231n
+rwdno dno_tank dno_spine {max(wire*0.279, 1u)}
+lwdno dno_spine dno 0.0231n
+rwgpo gpo_tank gpo {max(wire*1.95, 1u)}
+rwgno gno_tank gno {max(wire*1.95, 1u)}
+rwirefo irefo core_irefo 5.63
+* the copy's core returns to ground directly, as in the phase-noise bench
+xcoreo dpo dno vdd vdd vtailo core_irefo sleepo vtune code code code vdd 0 core
 * the second core's mirror input is held off, so the reference feeds the
 * first one's alone, as in the top
 xcoreg vdd vdd gpo gno vtailo 0 sleepo vtune code code code vdd 0 core
