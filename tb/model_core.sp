@@ -13,10 +13,11 @@ rwgn gn_tank gn 1.95
 rwvss core_vss 0 0.297
 xcore dp dn gp gn vtail core_iref sleep vtune code0 code1 code2 vdd core_vss core
 
-* tail from the core's own mirror input, vtail joined to it: idiode at the operating
-* point, start times idiode from 0.5 ns, 1.3 times idiode from t_high, then
-* cut by sleep from t_off. a held run at a lower current starts from the
-* settled one, because at ss a start there stopped with timestep too small
+* tail from the core's own mirror input, with vtail joined to it: idiode at
+* the operating point, start times idiode from 0.5 ns, 1.3 times idiode from
+* t_high, then cut by sleep from t_off. a held run at a lower current starts
+* from the settled one, because at ss a start there stopped with timestep too
+* small
 iref vdd vtail pwl(0 {idiode} 0.5n {idiode} 0.7n {start*idiode} {t_high} {start*idiode} {t_high+0.2n} {1.3*idiode} {t_off} {1.3*idiode} {t_off+0.2n} 0)
 rwiref vtail core_iref 5.63
 vsleep sleep 0 pwl(0 0 {t_off} 0 {t_off+0.1n} {vdd})

@@ -11,8 +11,11 @@ tinstart phase noise at 1 MHz offset, a Leeson estimate from .noise and the tank
 vsupply vdd 0 {vdd}
 
 * .noise runs only under the sparse solver, so this deck sets it back from
-* the klu solver of the other benches
-.options sparse
+* the klu solver of the other benches. the transient integrates with gear,
+* because with trap under that solver it stopped at its first steps at ss,
+* timestep too small at the core's vss node, which the tail's return resistor
+* holds. at tt gear moves the amplitude by 0.1 % and the estimate by 0.01 dB
+.options sparse method=gear
 
 * code 3, mid fine voltage, shared by both circuits
 vcode2 code2 0 0
@@ -44,9 +47,9 @@ lwdno dno_spine dno 0.0231n
 rwgpo gpo_tank gpo 1.95
 rwgno gno_tank gno 1.95
 rwirefo irefo core_irefo 5.63
-* the copy's core returns to ground directly. with the tail's 0.3 ohm return
-* in series the transient stopped at its first step at ss, timestep too small
-* at that node, and the return moves the operating point by under 1 mV
+* the copy's core returns to ground directly, which moves its operating
+* point by under 1 mV. trap had stopped at this node too, with the tail's
+* 0.3 ohm return in series
 xcoreo dpo dno vdd vdd vtailo core_irefo sleepo vtune code0 code1 code2 vdd 0 core
 * the second core's mirror input is held off, so the reference feeds the
 * first one's alone, as in the top
