@@ -596,7 +596,10 @@ for {set g 0} {$g < $tail_nf / $tail_group} {incr g} {
     lappend islands group
 }
 lappend islands dummy
-if {[llength [lsearch -all $islands input]] != $input_nf} { error "tail array holds [llength [lsearch -all $islands input]] input fingers" }
+set inputs [llength [lsearch -all $islands input]]
+if {$inputs != $input_nf} {
+    error "the tail array holds $inputs input fingers, the schematic $input_nf"
+}
 set island_half(dummy) $dummy_half
 set island_half(group) $group_half
 set island_half(input) $input_half
@@ -639,7 +642,7 @@ foreach kind $islands {
         }
         input {
             place input $cx $ta
-            set facing [expr {$cx < -0.1 ? 1 : ($cx > 0.1 ? -1 : 1)}]
+            set facing [expr {$cx > 0.1 ? -1 : 1}]
             set rx [expr {$cx + $facing * $tail_pitch / 2.0}]
             lappend input_drains $rx
             lappend input_sources [expr {$cx - $facing * $tail_pitch / 2.0}]
