@@ -760,8 +760,8 @@ foreach sign {-1 1} {
 # their guard rings. The ring columns carry vtune on Metal3, from pads at their ends, to two bands
 # across the sources and drains, so the two sides' accumulation currents meet through that grid.
 # Each device's upper gate row runs out to a bus, which steps up to the coupling capacitor's
-# plate; the gate ring feeds the lower row. Straps and a lower bus were left out, as with the
-# ring they put about 100 fF a side between the gates and vtune
+# plate; the gate ring feeds the lower row. Straps and a lower bus were left out, as they put
+# about 20 fF a side more between the gates and vtune, beside the rings' own 140 fF
 set var_pitch [expr {2 * $var_ring_x - $ring_w}]
 set var_devices [expr {$var_nf / $var_group}]
 set var_bus 1.2
