@@ -40,7 +40,8 @@ review-rewake:
 tank-loss:
 	tclsh tools/tank_loss.tcl ss_1p08V_m40C build/tank_loss
 
-# the drawn core; Magic leaves EXTBlock out of its GDS, so it is added after
+# the drawn core; Magic leaves EXTBlock and the rf devices' texts out of its GDS, so they are
+# added after
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # always redrawn, as the layout fault's build needs
@@ -48,14 +49,15 @@ layout:
 	rm -f $(LAYOUT)
 	$(MAKE) $(LAYOUT)
 
-$(LAYOUT): layout/core.tcl layout/extblock.py
+$(LAYOUT): layout/core.tcl layout/extblock.py layout/rfmark.py
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/core.log 2>&1 || { cat build/layout/core.log; exit 1; }
 	@# a script error ends Magic quietly, before its last line
 	grep -q '^magic_drc_total = ' build/layout/core.log || { tail -20 build/layout/core.log; exit 1; }
-	grep -E '^(wire_|core size|magic_drc)' build/layout/core.log
+	grep -E '^(wire_|dc_|core size|magic_drc|rf devices)' build/layout/core.log
 	klayout -b -r layout/extblock.py -rd gds=build/layout/core.gds
+	klayout -b -r layout/rfmark.py -rd gds=build/layout/core.gds -rd devices=build/layout/core_rf.txt
 
 # the envelope model, compiled by OpenVAF for ngspice
 model: $(MODEL)
@@ -99,7 +101,7 @@ supply-split:
 # every device's peak terminal voltages on the extracted core at ff and at
 # ff, 1.32 V, -40 C, codes 0 and 7, vtune 0, vdd/2 and vdd: one run a case,
 # two at a time, then the worst of each device group over the twelve
-stress: layout model
+stress: $(LAYOUT) $(MODEL)
 	signoff sim signoff/review/stress.toml stress --corner ff_1p32V_85C,ff_1p32V_m40C --at code=0,7 --at tune=0,0.5,1 -j 2 --out build/stress
 	tclsh tools/stress.tcl summary build/stress build/stress/reliability.md
 

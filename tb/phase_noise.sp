@@ -11,8 +11,11 @@ tinstart phase noise at 1 MHz offset, a Leeson estimate from .noise and the tank
 vsupply vdd 0 {vdd}
 
 * .noise runs only under the sparse solver, so this deck sets it back from
-* the klu solver of the other benches
-.options sparse
+* the klu solver of the other benches. the transient integrates with gear,
+* because with trap under that solver it stopped at its first steps at ss,
+* timestep too small at the core's vss node, which the tail's return resistor
+* holds. at tt gear moves the amplitude by 0.1 % and the estimate by 0.01 dB
+.options sparse method=gear
 
 * code 3, mid fine voltage, shared by both circuits
 vcode2 code2 0 0
@@ -37,12 +40,20 @@ iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 veno eno 0 {vdd}
 xtpo dpo_tank gno_tank vdd xfmr
 xtno dno_tank gpo_tank vdd xfmr
-rwdpo dpo_tank dpo 0.153
-rwdno dno_tank dno 0.153
-rwgpo gpo_tank gpo 2.28
-rwgno gno_tank gno 2.35
-xcoreo dpo dno vdd vdd vtailo sleepo vtune code0 code1 code2 vdd 0 core
-xcoreg vdd vdd gpo gno vtailo sleepo vtune code0 code1 code2 vdd 0 core
+rwdpo dpo_tank dpo_spine 0.279
+lwdpo dpo_spine dpo 0.0231n
+rwdno dno_tank dno_spine 0.279
+lwdno dno_spine dno 0.0231n
+rwgpo gpo_tank gpo 1.95
+rwgno gno_tank gno 1.95
+rwirefo irefo core_irefo 5.63
+* the copy's core returns to ground directly, which moves its operating
+* point by under 1 mV. trap had stopped at this node too, with the tail's
+* 0.3 ohm return in series
+xcoreo dpo dno vdd vdd vtailo core_irefo sleepo vtune code0 code1 code2 vdd 0 core
+* the second core's mirror input is held off, so the reference feeds the
+* first one's alone, as in the top
+xcoreg vdd vdd gpo gno vtailo 0 sleepo vtune code0 code1 code2 vdd 0 core
 xrefo vdd 0 awakeo sleepo irefo bias_ref
 xmirroro vdd 0 eno enao enbo sleepo awakeo irefo vtailo vbufo bias_mirror
 xbuffero dpo dno vbufo outpo outno vdd 0 buffer
