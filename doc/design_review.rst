@@ -571,3 +571,232 @@ The whole is 822.7 ohm differential at 2.23 GHz. The followers, loaded by 100 fF
 negative input conductance. With the tail current of the extracted band run at ss (0.78 mA), a
 current-limited pair would reach (2/pi) x 0.78 mA x 823 ohm = 407 mV. The band bench reads 479 mV,
 because the gate windings drive the pair harder than a square-wave switch.
+
+Fourth review
+-------------
+
+The drawn core, its extraction, the top netlist, the envelope model and the datasheet were
+reviewed after the third landing by reading the drawn GDS and the extracted netlist and by runs
+with a resistor in the tail's return. The plan's later section (the drawn macro) had a review of
+its own, whose cases 24 to 28 are kept here with what the project does about each. The runs
+named below were made with ``signoff sim`` one bench at one corner, on the extracted core unless
+a row says otherwise; the row figures of the README come from the whole run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run, and its result
+   * - 17
+     - The tail current returned to the vss pin through about 120 ohm of thin metal and single
+       cuts, which the capacitance-only extraction did not see, while the mirror's input was
+       referenced to the pin. With 120 ohm inserted, the bias bench at ss read 5.00 mS (limit
+       6.0) and the band bench 279 mV of swing at code 7. At ff, 1.54 mA crossed single cuts
+       rated 0.4 mA.
+     - serious
+     - The mirror's input device moved from bias_mirror into the tail's array (a dummy, four
+       tail fingers, an input finger, and so on, the input fingers placed symmetrically about
+       the axis), sharing the tail's source tie row, and iref now enters the core as a current.
+       The tie row carries a stack from Metal1 to TopMetal1, and TopVia2 arrays take it onto two
+       TopMetal2 straps that run down the sides to a TopMetal2 vss pin along the bottom edge.
+       The layout script prints the resistance and the worst current density of every path
+       that carries dc, at the fast corner's currents, and the top carries the tail's return
+       (rwvss) and the iref line (rwiref).
+     - Rows of signoff/tinstart_core.toml: ``tail_return`` (0.297 ohm, limit 1 ohm) and seven
+       density rows, the worst 0.76 of the Metal1 limit and 0.77 of the Metal2 to Metal5
+       limit. Bias at ss 6.73 mS, 6.32 to 7.05 mS over 30 samples, and core_swing at ss
+       482.1 mV.
+   * - 18
+     - The reliability table was taken on the schematic core at vtune 0 and understated the
+       overstress, and no row held the worst case.
+     - serious
+     - The band bench prints, from the enable edge to the end, the pair's gate-source,
+       gate-drain and drain-source voltages, the followers' gate-source voltage, the
+       varactor's gate-bulk voltage and the bank switches' oxide, with rows at every corner and
+       crossing. It also prints the drain-bulk and gate-bulk voltages of the pair and the
+       followers (``vdb_peak_v``, ``vgb_peak_v``), which exceed the kit's generic 1.6 V by
+       design and are held by no row. ``make stress`` runs every device on the extracted core
+       at ff and at ff, 1.32 V, -40 C, codes 0 and 7, vtune 0, vdd/2 and vdd.
+     - The datasheet's reliability table from those twelve runs, and the rows
+       ``pair_oxide_gs``, ``pair_oxide_gd``, ``pair_drain_source``, ``follower_oxide_gs``,
+       ``varactor_oxide`` and ``bank_oxide`` and their crossing rows. See case 30 for the
+       pair's drain-source voltage at vtune = vdd.
+   * - 19
+     - The pair's 18 um fingers were contacted at one end, while the kit's model assumes both,
+       so the gate resistance was about four times the modelled value.
+     - moderate
+     - Drawn as the kit's RF devices (case 29), whose gate ring contacts every finger at both
+       ends.
+     - Band, wakeup and phase_noise at the three corners before and after, in the table below.
+   * - 20
+     - The README's commands failed from a clean clone for want of the compiled model.
+     - serious
+     - ``make wakeup`` builds the drawn core and the model as file targets, rebuilt when their
+       sources change, and runs the wake-up at tt. The README names it and ``make test``.
+     - Both run from a clean clone with an empty HOME (README, Verification).
+   * - 21
+     - The inductance of the TopMetal2 spines was not carried.
+     - minor
+     - The layout script computes each drain port's series inductance from the drawn spines:
+       the partial self inductance of each segment between taps and the mutual inductance to
+       the opposite spine, whose current is opposite, by the geometric mean distance method of
+       "Analysis on the mutual inductance of planar transformer in CMOS technology" (Section 2)
+       with the segment formulas of "Design of planar rectangular microelectronic inductors".
+       The top carries it beside rwdp and rwdn (lwdp, lwdn).
+     - ``make layout`` prints ``wire_dp_nh`` and ``wire_dn_nh``, 0.0231 nH each. Band at the
+       crossings in the whole run.
+   * - 22
+     - Frequency pushing had been analysed once.
+     - moderate
+     - PUSHING_FIX
+     - PUSHING_RUN
+   * - 23
+     - bias_mirror xsdn1 reached 1.497 V drain-source at the enable edge, its source pulled to
+       -0.18 V.
+     - moderate
+     - The power-down NAND takes the input that falls last at the enable edge (sdly_bb) next to
+       awake, so its inner node stays between the rails, and sdly_bb's inverter is twice the
+       size of the others, so that awake rising lifts sdly_bb by 50 mV instead of 90 mV.
+     - Project row ``bias_stress``: the largest gate-source, gate-drain, gate-bulk or
+       drain-source voltage of any bias_ref or bias_mirror device over the enable edge, from
+       the kick bench at every corner. xsdn1 now reads 1.370 V at ff (1.374 V in the extracted
+       stress runs), and the worst device is the reference's xcasp, 1.419 V at ff and 1.446 V at
+       ff, 1.32 V, -40 C. Rewake rows at ss, kick_rise and startup unchanged within 0.5 ns and
+       1 uA.
+   * - 24
+     - An amplitude loop acting through the tail's bias cannot act during the kick.
+     - serious
+     - The amplitude loop was set aside. The swing is set by the tail current, as before.
+     - None needed.
+   * - 25
+     - No fixed amplitude target closes the window between 1.6 V of drain-bulk voltage at
+       1.32 V and the swing and output rows at ss.
+     - serious
+     - The drain-bulk excess is written down as an open item with its worst figure (datasheet,
+       Reliability and Known limitations, and the README). A later loop needs a target that
+       falls with vdd, from an absolute reference.
+     - ``vdb_peak_v`` in the band bench at every corner and crossing, and the stress runs.
+   * - 26
+     - The loop's budget rows contradicted its cap and would have starved the buffer.
+     - serious
+     - Withdrawn with the loop.
+     - None needed.
+   * - 27
+     - With the bias blocks drawn and the mirror's input in the core, the circuit faults and the
+       kick bench would lose what they test.
+     - serious
+     - The bias blocks are not drawn yet, so both circuit faults still patch the schematic that
+       every bench simulates. The kick bench, the start-up bench and the model's block runs
+       carry a copy of the mirror's input fingers, and the model's core runs feed the held
+       tail current into the core's own input.
+     - Both circuit faults fail their rows at every corner in the whole run.
+   * - 28
+     - CI would pass its budget once the drawn blocks and more crossings join.
+     - serious
+     - The budget is 120 core-minutes and 20 minutes on 8 cores, with no run above 10 minutes;
+       each bench was timed before it joined.
+     - Times of the whole run in the README.
+   * - 29
+     - The pair, the bank switches and the varactors ran on the kit's RF model card, whose
+       gate, bulk and well resistance describe the kit's RF layout, but were drawn as plain
+       transistors, which the kit's own LVS deck reads as rfmode=0.
+     - moderate
+     - Drawn with Magic's sg13_lv_rfnmos and sg13_lv_rfpmos generators (guard ring and gate
+       ring), the pair as one device a side, the switches one each, the varactors as six
+       two-finger devices a side. layout/rfmark.py writes the text that the kit's deck looks
+       for inside each ring (TEXT, 63/0). No device needed the fall-back of rfmode=0 with the
+       drawn gate and substrate resistance.
+     - One run of the kit's KLayout LVS deck on the drawn core, outside CI, reads the pair, the
+       switches and both varactor halves as rfmode=1 and matches 41 nets and 73 devices. Band
+       and phase_noise before and after in the table below.
+   * - 30
+     - Found in this review: the pair's largest drain-source voltage comes during the kick at
+       code 0 with vtune at vdd, which no row ran. ``make stress`` read 1.428 V at ff, 1.32 V,
+       -40 C.
+     - moderate
+     - OVERSHOOT_FIX
+     - OVERSHOOT_RUN
+
+RF devices and gate contacts before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cases 17, 19, 21 and 29 were drawn together, so the figures below show them together. "Before"
+is the whole run of the third landing, "after" one ``signoff sim`` run a bench and corner on the
+redrawn core, before any later change of the varactor network.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - code 0 (GHz)
+     - 2.689
+     - 2.643
+     - 2.721
+     - 2.680
+     - 2.657
+     - 2.615
+   * - code 7 (GHz)
+     - 2.195
+     - 2.185
+     - 2.148
+     - 2.139
+     - 2.222
+     - 2.209
+   * - swing code 7 (mV)
+     - 759.9
+     - 789.5
+     - 488.4
+     - 510.3
+     - 983.7
+     - 1002.5
+   * - wake-up (ns)
+     - 14.91
+     - 15.49
+     - 21.3
+     - 19.71
+     - 13.7
+     - 13.99
+   * - on frequency (ns)
+     - 36.08
+     - 31.66
+     - 51.34
+     - 53.95
+     - 19.23
+     - 42.85
+   * - phase noise at 1 MHz (dBc/Hz)
+     - -114.9
+     - -115.5
+     - -113.5
+     - -114.4
+     - -115.4
+     - -115.8
+   * - loaded tank Q
+     - 6.25
+     - 6.39
+     - 6.96
+     - 7.12
+     - 5.60
+     - 5.74
+   * - fine range, least of codes 0 and 7 (MHz)
+     - 116.2
+     - 98.5
+     - 115.4
+     - 102.9
+     - 103.6
+     - 88.5
+
+The swing rose by 4 to 6 % and the loaded Q by 2 to 3 %: the RF card's gate resistance now
+describes fingers contacted at both ends. The gate rings add about 85 fF to each varactor gate
+and 18 fF to each pair gate, which lowered code 0 by about 40 MHz and the fine range by 12 to
+18 MHz, and the iref line on the axis adds 7.7 fF to each drain. The redrawn core measures
+60.80 by 238.85 um.
