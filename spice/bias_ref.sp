@@ -62,7 +62,12 @@ xsense sense vgn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.
 * reference sooner
 xpull pullmid vss vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpullsw sense enb pullmid vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinject vgp sense vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the injector's 5k source resistor limits its current once sense is high.
+* undegenerated it pulled vgp far below its settled level at ff, -40 C, the
+* tail overshot by 59 % at the enable edge, and the pair's drain-source peak
+* reached 1.49 V at code 0 and vtune = vdd
+xinject vgp sense injsrc vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinjr injsrc vss vss rppd w=0.5u l=9.5u b=0
 
 * power-down
 xoffn vgn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -38,7 +38,7 @@ save i(vtailmeter) i(vsupply)
 * every node of a bias block device, for the stress peak over the edge, as
 * tclsh tools/stress.tcl nodes -deck tb/kick.sp -blocks "bias_ref bias_mirror" lists them
 * bias_ref
-save v(awake) v(iref) v(sleep) v(vdd) v(xref.bot1) v(xref.bot2) v(xref.pullmid) v(xref.sense)
+save v(awake) v(iref) v(sleep) v(vdd) v(xref.bot1) v(xref.bot2) v(xref.injsrc) v(xref.pullmid) v(xref.sense)
 save v(xref.shift) v(xref.src) v(xref.vcas) v(xref.vgn) v(xref.vgp)
 * bias_mirror
 save v(en) v(ena) v(enb) v(vbuf) v(vtail) v(xmirror.delay) v(xmirror.delay_b) v(xmirror.delay_bb)
