@@ -12,13 +12,19 @@ set pulldown_w 1
 set switch_w 9
 set switch_l 0.13
 set bank_cap 7.1
+set bank_cap_l 7.1
 set fixed_cap 3.9
 set var_w 20
 set var_l 0.5
 set var_nf 12
 set couple_cap 19.5
+set couple_cap_l 19.5
 set var_res_w 0.5
 set var_res_l 9.5
+set drop_nw 4
+set drop_nl 2
+set drop_pw 2
+set drop_pl 0.5
 set driver_nw 1
 set driver_pw 2
 set driver_l 0.13
@@ -57,6 +63,8 @@ array set dc_limit {m1 1 m2 2 m3 2 m4 2 m5 2 m6 15 m7 16 via1 0.4 via2 0.4 via3 
 set tail_ma 1.54
 set input_ma 0.2
 set periphery_ma 0.05
+# the current of one varactor gate's drop at vtune 0, 5k against 0.22 V
+set drop_ma 0.05
 set spine_thickness 3.0
 
 # cmim per area and per edge, the generator's values, in fF
@@ -449,12 +457,15 @@ foreach {cell generator width} [list \
 
 # the generator's Metal2 head pads are under M2.d, so resistors come without head vias and get them where needed
 device gate_res rppd w $var_res_w l $var_res_l bar 0 guard 0 vias 0
+device drop_gate sg13_lv_pmos w $drop_pw l $drop_pl nf 1 guard 0 topc 1 botc 0
+device drop_switch sg13_lv_pmos w $drop_pw l $drop_pl nf 1 guard 0 topc 0 botc 1
+device drop_sink sg13_lv_nmos w $drop_nw l $drop_nl nf 1 guard 0 topc 0 botc 1
 lassign [bent_res bank_res $res_w $bank_res_l $bank_res_b $res_ps 0] bank_head_in bank_head_out
 lassign [bent_res mid_res1 $res_w $mid_r1_l $mid_r1_b $res_ps 1] r1_head_a r1_head_b
 lassign [bent_res mid_res2 $res_w $mid_r2_l $mid_r2_b $res_ps 1] r2_head_a r2_head_b
-device bank_cap cap_cmim w $bank_cap l $bank_cap
+device bank_cap cap_cmim w $bank_cap l $bank_cap_l
 device fixed_cap cap_cmim w $fixed_cap l $fixed_cap
-device couple_cap cap_cmim w $couple_cap l $couple_cap
+device couple_cap cap_cmim w $couple_cap l $couple_cap_l
 device mid_cap cap_cmim w $mid_cap l $mid_cap
 
 # rings of the rf devices, outer edges of their diffusion about the active centre
@@ -744,15 +755,17 @@ foreach sign {-1 1} band $bands {
 
 # coupling capacitors under the spines, which widen over them
 set couple_m5 [expr {$couple_cap + 1.2}]
+set couple_m5_l [expr {$couple_cap_l + 1.2}]
 set couple_top [expr {$fixed_low - 2.0}]
-set couple_bottom [expr {$couple_top - $couple_m5}]
+set couple_bottom [expr {$couple_top - $couple_m5_l}]
 set couple_x [expr {$xs + $couple_m5 / 2.0}]
 set couple_y [expr {($couple_top + $couple_bottom) / 2.0}]
 foreach sign {-1 1} {
     set cx [expr {$sign * $couple_x}]
     place couple_cap $cx $couple_y
     set plate [expr {$couple_cap / 2.0 - 0.2}]
-    set couple_via6($sign) [vias via6 [expr {$cx - $plate}] [expr {$couple_y - $plate}] [expr {$cx + $plate}] [expr {$couple_y + $plate}]]
+    set plate_l [expr {$couple_cap_l / 2.0 - 0.2}]
+    set couple_via6($sign) [vias via6 [expr {$cx - $plate}] [expr {$couple_y - $plate_l}] [expr {$cx + $plate}] [expr {$couple_y + $plate_l}]]
     rect m7 [expr {$sign * $xs}] $couple_bottom [expr {$sign * ($xs + $couple_m5)}] $couple_top
 }
 
@@ -830,7 +843,7 @@ foreach sign {-1 1} {
 # bank rows: capacitor per side under its spine, switch on the axis, bent bias resistors outside.
 # The switches' guard rings abut from row to row and join rails of Metal1 beside them.
 set cap_m5 [expr {$bank_cap + 1.2}]
-set row_pitch [expr {max($bank_cap + 1.8, 2 * $switch_ring_y - $ring_w)}]
+set row_pitch [expr {max($bank_cap_l + 1.8, 2 * $switch_ring_y - $ring_w)}]
 set bank_top [expr {$var_y - $column_top - 1.5}]
 set switch_half [expr {$switch_w / 2.0}]
 set switch_pad [list [expr {-$switch_half - 0.365}] [expr {-$switch_half - 0.075}]]
@@ -1132,6 +1145,91 @@ foreach k {0 1 2} {
     }
 }
 
+# varactor gate drop, a column a side between the gate resistor and the strap: the pmos on
+# vtune under the resistor's foot, the power-down switch, then the sink. The pmos well is on
+# vdd, so the gate net carries no well. The gate net reaches the resistor's head on Metal5,
+# vtune comes off the upper band, vtail off the axis line on Metal4 under the varactor row,
+# sleep down a Metal5 line to its track, and the sink's source goes up to the strap.
+set drop_x 24.0
+set drop_strip_p [expr {$drop_pl / 2.0 + 0.19}]
+set drop_strip_n [expr {$drop_nl / 2.0 + 0.19}]
+set foot_y [expr {$head_y - $var_res_l - 0.56}]
+set upper_band [expr {$var_y + [lindex $var_bands 1]}]
+set drop_pad [expr {$drop_pw / 2.0 + 0.22}]
+set drop_gate_y [expr {min($upper_band - $drop_pad, $foot_y - $drop_pad - 0.98)}]
+set drop_switch_y [expr {$drop_gate_y - $drop_pw - 1.0}]
+set drop_vtail_y [expr {$bank_top + 1.03}]
+set drop_sink_y [expr {$drop_vtail_y + $drop_nw / 2.0 + 0.22}]
+set drop_sleep_x [expr {$drop_x + 1.2}]
+set drop_strap_x [list 27.3 29.3]
+foreach sign {-1 1} {
+    set x0 [expr {$sign * $drop_x}]
+    set inner [expr {$x0 - $sign * $drop_strip_p}]
+    set outer [expr {$x0 + $sign * $drop_strip_p}]
+    set sink_in [expr {$x0 - $sign * $drop_strip_n}]
+    set sink_out [expr {$x0 + $sign * $drop_strip_n}]
+    set res_x [expr {$sign * ($var_outer + 1.6)}]
+    place drop_gate $x0 $drop_gate_y
+    place drop_switch $x0 $drop_switch_y
+    place drop_sink $x0 $drop_sink_y
+
+    # well on vdd, tied under the foot's Metal4
+    rect nwell [expr {$x0 - 1.1}] [expr {$drop_switch_y - $drop_pw / 2.0 - 0.6}] [expr {$x0 + 1.1}] [expr {$foot_y + 0.45}]
+    rect nsd [expr {$x0 - 0.6}] [expr {$foot_y - 0.15}] [expr {$x0 + 0.6}] [expr {$foot_y + 0.15}]
+    rect nsc [expr {$x0 - 0.5}] [expr {$foot_y - 0.08}] [expr {$x0 + 0.5}] [expr {$foot_y + 0.08}]
+    stack m1 m4 [expr {$x0 - 0.5}] [expr {$foot_y - 0.15}] [expr {$x0 + 0.5}] [expr {$foot_y + 0.15}]
+
+    # gate net from the pmos source up to the resistor's head
+    set drop_source_cuts [stack m2 m5 [expr {$inner - 0.1}] [expr {$drop_gate_y - 0.4}] [expr {$inner + 0.1}] [expr {$drop_gate_y + 0.4}]]
+    rect m5 [expr {$inner - 0.2}] [expr {$drop_gate_y - 0.4}] [expr {$inner + 0.2}] [expr {$head_y + 0.2}]
+    rect m5 $inner [expr {$head_y - 0.2}] $res_x [expr {$head_y + 0.2}]
+    set drop_head_cuts [stack m2 m5 [expr {$res_x - 0.25}] [expr {$head_y - 0.15}] [expr {$res_x + 0.25}] [expr {$head_y + 0.15}]]
+
+    # pmos gate on the upper vtune band
+    set pad_y [expr {$drop_gate_y + $drop_pad}]
+    set turn [expr {$x0 - $sign * 1.3}]
+    rect m2 [expr {$x0 - 0.15}] [expr {$pad_y - 0.1}] [expr {$x0 + 0.15}] [expr {$pad_y + 0.45}]
+    rect m1 $turn [expr {$pad_y - 0.08}] $x0 [expr {$pad_y + 0.12}]
+    stack m1 m3 [expr {$turn - 0.3}] [expr {$pad_y - 0.15}] [expr {$turn + 0.3}] [expr {$pad_y + 0.15}]
+    rect m3 [expr {$sign * $tune_x}] [expr {$upper_band - 0.3}] [expr {$turn + $sign * 0.15}] [expr {$upper_band + 0.3}]
+    rect m3 [expr {$turn - 0.15}] [expr {min($pad_y, $upper_band) - 0.15}] [expr {$turn + 0.15}] [expr {max($pad_y, $upper_band) + 0.15}]
+
+    # pmos drain to the switch's source
+    rect m2 [expr {$outer - 0.1}] [expr {$drop_switch_y + $drop_pw / 2.0 - 0.3}] [expr {$outer + 0.1}] [expr {$drop_gate_y - $drop_pw / 2.0 + 0.3}]
+
+    # switch drain down to the sink's drain on Metal3
+    set jog [expr {$drop_sink_y + $drop_nw / 2.0 - 0.25}]
+    set drop_switch_via2 [vias via2 [expr {$inner - 0.1}] [expr {$drop_switch_y - $drop_pw / 2.0 + 0.2}] [expr {$inner + 0.1}] [expr {$drop_switch_y - $drop_pw / 2.0 + 0.7}]]
+    rect m3 [expr {$inner - 0.1}] [expr {$jog - 0.1}] [expr {$inner + 0.1}] [expr {$drop_switch_y - $drop_pw / 2.0 + 0.7}]
+    rect m3 [expr {min($inner, $sink_in) - 0.1}] [expr {$jog - 0.1}] [expr {max($inner, $sink_in) + 0.1}] [expr {$jog + 0.2}]
+    rect m3 [expr {$sink_in - 0.1}] [expr {$jog - 0.4}] [expr {$sink_in + 0.1}] [expr {$jog + 0.2}]
+    set drop_sink_via2 [vias via2 [expr {$sink_in - 0.1}] [expr {$jog - 0.4}] [expr {$sink_in + 0.1}] [expr {$jog + 0.1}]]
+
+    # switch gate out past the well and down to the sleep track
+    set sleep_pad [expr {$drop_switch_y - $drop_pad}]
+    set xs_sleep [expr {$sign * $drop_sleep_x}]
+    rect m2 [expr {$x0 - 0.15}] [expr {$sleep_pad - 0.45}] [expr {$x0 + 0.15}] [expr {$sleep_pad + 0.1}]
+    rect m1 $x0 [expr {$sleep_pad - 0.12}] $xs_sleep [expr {$sleep_pad + 0.08}]
+    stack m1 m5 [expr {$xs_sleep - 0.2}] [expr {$sleep_pad - 0.2}] [expr {$xs_sleep + 0.2}] [expr {$sleep_pad + 0.2}]
+    set sleep_track [track_y gp sleep]
+    rect m5 [expr {$xs_sleep - 0.2}] [expr {$sleep_track - 0.2}] [expr {$xs_sleep + 0.2}] [expr {$sleep_pad + 0.2}]
+    stack m3 m5 [expr {$xs_sleep - 0.2}] [expr {$sleep_track - 0.2}] [expr {$xs_sleep + 0.2}] [expr {$sleep_track + 0.2}]
+    reach gp sleep $xs_sleep
+
+    # sink gate on vtail, source and a substrate tie up to the strap
+    stack m2 m4 [expr {$x0 - 0.3}] [expr {$drop_vtail_y - 0.15}] [expr {$x0 + 0.3}] [expr {$drop_vtail_y + 0.15}]
+    set tie [expr {$x0 + $sign * 1.85}]
+    set tie_h [expr {$drop_nw / 2.0 - 0.5}]
+    rect psd [expr {$tie - 0.15}] [expr {$drop_sink_y - $tie_h}] [expr {$tie + 0.15}] [expr {$drop_sink_y + $tie_h}]
+    rect psc [expr {$tie - 0.08}] [expr {$drop_sink_y - $tie_h + 0.1}] [expr {$tie + 0.08}] [expr {$drop_sink_y + $tie_h - 0.1}]
+    rect m1 [expr {$tie - 0.15}] [expr {$drop_sink_y - $tie_h + 0.05}] [expr {$tie + 0.15}] [expr {$drop_sink_y + $tie_h - 0.05}]
+    rect m1 [expr {min($sink_out, $tie) - 0.1}] [expr {$drop_sink_y - 0.3}] [expr {max($sink_out, $tie) + 0.1}] [expr {$drop_sink_y + 0.3}]
+    lassign $drop_strap_x near far
+    rect m2 $sink_out [expr {$drop_sink_y - 0.3}] [expr {$sign * $near}] [expr {$drop_sink_y + 0.3}]
+    set drop_strap_cuts [stack m2 m7 [expr {$sign * $near}] [expr {$drop_sink_y - 1.0}] [expr {$sign * $far}] [expr {$drop_sink_y + 1.0}]]
+}
+rect m4 [expr {-$drop_x - 0.3}] [expr {$drop_vtail_y - 0.15}] [expr {$drop_x + 0.3}] [expr {$drop_vtail_y + 0.15}]
+
 # tracks, each as long as its pins
 foreach key [array names reach_lo] {
     lassign [split $key ,] channel net
@@ -1202,7 +1300,7 @@ foreach sign {-1 1} side {A B} drain {dp dn} gate {gp gn} varactor {vgp vgn} {
 
     # coupling capacitor: spine down to it and its TopVia2
     segment ${drain}_coupling [list m7 [expr {$top_edge - $couple_top}] $spine_w]
-    segment ${drain}_coupling [list m7 [expr {$couple_m5 / 2.0}] $couple_m5]
+    segment ${drain}_coupling [list m7 [expr {$couple_m5_l / 2.0}] $couple_m5]
     segment ${drain}_coupling [list via6 $couple_via6($sign)]
 
     # varactor: bottom plate down the tab to the bus, along it, into each device's upper contact
@@ -1211,7 +1309,7 @@ foreach sign {-1 1} side {A B} drain {dp dn} gate {gp gn} varactor {vgp vgn} {
     set tab_w [expr {abs($tab_out - $tab_in)}]
     lassign $bus_vias($sign) n2 n3
     set reach [expr {$bus_lo - $var_y - $var_half - 0.365}]
-    segment ${varactor}_varactor [list m5 [expr {$couple_bottom - $bus_lo + $couple_m5 / 2.0}] $tab_w]
+    segment ${varactor}_varactor [list m5 [expr {$couple_bottom - $bus_lo + $couple_m5_l / 2.0}] $tab_w]
     segment ${varactor}_varactor [list via4 $var_via4($sign)]
     set on_bus [tap_length [expr {($xs + abs($tab_out)) / 2.0}] $var_centres]
     segment ${varactor}_varactor [list m4 $on_bus $var_bus] [list m3 $on_bus $var_bus] [list m2 $on_bus $var_bus]
@@ -1239,15 +1337,16 @@ wire_report
 
 # each port as one series resistance: a branch counts with the square of its share of the port's
 # capacitive current at code 7 and mid fine voltage, branch capacitances per side in fF
-proc cmim {side} {
+proc cmim {width {length {}}} {
     global cmim_area cmim_edge
-    expr {$cmim_area * $side * $side + 4 * $cmim_edge * $side}
+    if {$length eq {}} { set length $width }
+    expr {$cmim_area * $width * $length + 2 * $cmim_edge * ($width + $length)}
 }
 # bank: seven units on, one capacitor each; varactor branch about 0.35 pF; a fixed capacitor
 # counts twice per side, as it spans the two drains; pair drains about 70 fF, the kit model's
 # 47 fF for four 18u fingers at the bias point with the gate-drain part doubled by the gate's
 # opposite swing
-set share(bank) [expr {7 * [cmim $bank_cap]}]
+set share(bank) [expr {7 * [cmim $bank_cap $bank_cap_l]}]
 set share(varactor) 350.0
 set share(fixed) [expr {2 * [cmim $fixed_cap]}]
 set share(pair) 70.0
@@ -1380,6 +1479,24 @@ dc_segment vdd $periphery_ma [list m4 [expr {$vdd_track - $bottom_edge}] $vdd_ri
 dc_segment vdd $periphery_ma [list via3 $vdd_track_via3]
 dc_segment vdd $periphery_ma [list m3 [expr {abs($port_x(vdd) - $row_hi(0))}] 0.25]
 dc_segment vdd $periphery_ma [list via2 1]
+
+# a varactor gate's drop at vtune 0: head, Metal5 line, the two pmos, the Metal3 jog, the sink's
+# source and the stack onto the strap
+set res_x [expr {$var_outer + 1.6}]
+set inner [expr {$drop_x - $drop_strip_p}]
+set sink_in [expr {$drop_x - $drop_strip_n}]
+set sink_out [expr {$drop_x + $drop_strip_n}]
+foreach type {via2 via3 via4} count $drop_head_cuts { dc_segment varactor_drop $drop_ma [list $type $count] }
+dc_segment varactor_drop $drop_ma [list m5 [expr {$inner - $res_x}] 0.4]
+dc_segment varactor_drop $drop_ma [list m5 [expr {$head_y - $drop_gate_y}] 0.4]
+foreach type {via2 via3 via4} count $drop_source_cuts { dc_segment varactor_drop $drop_ma [list $type $count] }
+dc_segment varactor_drop $drop_ma [list m2 [expr {$drop_gate_y - $drop_switch_y - $drop_pw + 0.6}] 0.2]
+dc_segment varactor_drop $drop_ma [list via2 $drop_switch_via2]
+dc_segment varactor_drop $drop_ma [list m3 [expr {$drop_switch_y - $drop_pw / 2.0 + 0.7 - $drop_sink_y - $drop_nw / 2.0 + 0.25}] 0.2]
+dc_segment varactor_drop $drop_ma [list m3 [expr {$inner - $sink_in}] 0.3]
+dc_segment varactor_drop $drop_ma [list via2 $drop_sink_via2]
+dc_segment varactor_drop $drop_ma [list m2 [expr {[lindex $drop_strap_x 0] - $sink_out}] 0.6]
+foreach type {via2 via3 via4 via5 via6} count $drop_strap_cuts { dc_segment varactor_drop $drop_ma [list $type $count] }
 dc_report
 
 # rf devices for the kit's lvs deck, which reads a device as rf only inside a tie ring that

@@ -3,7 +3,7 @@ namespace eval dc_paths {
     source [file join $here netlist.tcl]
     variable figures {
         dc_tail_return_ohm dc_tail_ohm dc_tail_outer_ohm dc_tail_sources_ohm dc_dp_ohm dc_dn_ohm dc_iref_ohm dc_vtail_ohm
-        dc_vss_ohm dc_vdd_ohm
+        dc_vss_ohm dc_vdd_ohm dc_varactor_drop_ohm
         dc_density_m1_ratio dc_density_m2to5_ratio dc_density_via1to4_ratio dc_density_topvia1_ratio
         dc_density_topmetal1_ratio dc_density_topvia2_ratio dc_density_topmetal2_ratio
     }

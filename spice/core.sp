@@ -118,8 +118,8 @@ xfix1 dp dn cap_cmim w=3.9u l=3.9u
 xfix2 dn dp cap_cmim w=3.9u l=3.9u
 
 * varactor
-* gates held at vdd through rppd, so gate-bulk runs from vdd down to 0 over the
-* vtune range and stays on the accumulation side of the capacitance minimum
+* gates held near vdd through rppd, so gate-bulk runs from vdd down to 0 over
+* the vtune range and stays on the accumulation side of the capacitance minimum
 * the rf model puts about 600 ohm of bulk resistance on every instance, and
 * the accumulation charge comes through the well, so the fingers are written
 * one by one (with well ties between them in the layout): 0.5u fingers of
@@ -156,5 +156,21 @@ xv2c dn vgn cap_cmim w=19.5u l=19.5u
 * 5k sets a gate time constant near 10 ns, so a vtune step settles fast
 xv1r vgp vdd vss rppd w=0.5u l=9.5u b=0
 xv2r vgn vdd vss rppd w=0.5u l=9.5u b=0
+
+* gate drop at low vtune
+* while vtune is low, each gate resistor feeds a sink on vtail through two pmos,
+* the one on vtune and a power-down switch, which at vtune 0 take the gate
+* 0.13 V (ss) to 0.22 V (ff, -40 C) below vdd and hold gate-bulk under 1.4 V
+* through the kick. the
+* pmos on vtune opens as vtune rises, so the gate is back at vdd at the top of
+* the range, where a lower gate would reach the capacitance minimum at ff. the
+* switches open in power-down, which keeps the off sinks' leakage out of the
+* sleep current. the pmos sit in a vdd well, so the gate net carries none
+xv1s dropp vtail vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xv2s dropn vtail vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xv1g passp vtune vgp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xv2g passn vtune vgn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xv1q dropp sleep passp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xv2q dropn sleep passn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends core

@@ -31,7 +31,7 @@ proc whole {} {
 test dc_paths-1.1 "whole log, figures read by name" -body {
     set values [dc_paths::read_log [layout_log [whole]]]
     list [dict get $values dc_tail_return_ohm] [dict get $values dc_density_topmetal2_ratio] [dict size $values]
-} -result {1.5 17.5 17}
+} -result {1.5 18.5 18}
 
 test dc_paths-1.2 "detail lines with a colon are passed over" -body {
     dict get [dc_paths::read_log [layout_log [linsert [whole] 0 "dc_tail_return: collector, straps"]]] dc_vdd_ohm
