@@ -12,13 +12,13 @@ set pulldown_w 1
 set switch_w 9
 set switch_l 0.13
 set bank_cap 7.1
-set bank_cap_l 7.1
-set fixed_cap 3.9
-set var_w 20
+set bank_cap_l 7.4
+set fixed_cap 2.9
+set var_w 21.2
 set var_l 0.5
 set var_nf 12
 set couple_cap 19.5
-set couple_cap_l 19.5
+set couple_cap_l 20.7
 set var_res_w 0.5
 set var_res_l 9.5
 set drop_nw 4

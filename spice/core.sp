@@ -75,47 +75,49 @@ xo2u bias2 code2 vmid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 * take their dc level from the bias line through 40k, bent six times
 * the switch is a single finger, so its two ends carry equal junctions and
 * a common-mode step gives no differential kick
-xb0a1 dp u0a1 cap_cmim w=7.1u l=7.1u
+* the capacitors are 7.4u along the spine and 7.1u across it, which spreads
+* code 7 from code 0 without widening the spine
+xb0a1 dp u0a1 cap_cmim w=7.1u l=7.4u
 xb0s1 u0a1 sw0 u0b1 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xb0b1 dn u0b1 cap_cmim w=7.1u l=7.1u
+xb0b1 dn u0b1 cap_cmim w=7.1u l=7.4u
 xb0r1 u0a1 bias0 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
 xb0q1 u0b1 bias0 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
 
-xb1a1 dp u1a1 cap_cmim w=7.1u l=7.1u
+xb1a1 dp u1a1 cap_cmim w=7.1u l=7.4u
 xb1s1 u1a1 sw1 u1b1 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xb1b1 dn u1b1 cap_cmim w=7.1u l=7.1u
+xb1b1 dn u1b1 cap_cmim w=7.1u l=7.4u
 xb1r1 u1a1 bias1 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
 xb1q1 u1b1 bias1 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
-xb1a2 dp u1a2 cap_cmim w=7.1u l=7.1u
+xb1a2 dp u1a2 cap_cmim w=7.1u l=7.4u
 xb1s2 u1a2 sw1 u1b2 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xb1b2 dn u1b2 cap_cmim w=7.1u l=7.1u
+xb1b2 dn u1b2 cap_cmim w=7.1u l=7.4u
 xb1r2 u1a2 bias1 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
 xb1q2 u1b2 bias1 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
 
-xb2a1 dp u2a1 cap_cmim w=7.1u l=7.1u
+xb2a1 dp u2a1 cap_cmim w=7.1u l=7.4u
 xb2s1 u2a1 sw2 u2b1 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xb2b1 dn u2b1 cap_cmim w=7.1u l=7.1u
+xb2b1 dn u2b1 cap_cmim w=7.1u l=7.4u
 xb2r1 u2a1 bias2 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
 xb2q1 u2b1 bias2 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
-xb2a2 dp u2a2 cap_cmim w=7.1u l=7.1u
+xb2a2 dp u2a2 cap_cmim w=7.1u l=7.4u
 xb2s2 u2a2 sw2 u2b2 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xb2b2 dn u2b2 cap_cmim w=7.1u l=7.1u
+xb2b2 dn u2b2 cap_cmim w=7.1u l=7.4u
 xb2r2 u2a2 bias2 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
 xb2q2 u2b2 bias2 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
-xb2a3 dp u2a3 cap_cmim w=7.1u l=7.1u
+xb2a3 dp u2a3 cap_cmim w=7.1u l=7.4u
 xb2s3 u2a3 sw2 u2b3 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xb2b3 dn u2b3 cap_cmim w=7.1u l=7.1u
+xb2b3 dn u2b3 cap_cmim w=7.1u l=7.4u
 xb2r3 u2a3 bias2 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
 xb2q3 u2b3 bias2 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
-xb2a4 dp u2a4 cap_cmim w=7.1u l=7.1u
+xb2a4 dp u2a4 cap_cmim w=7.1u l=7.4u
 xb2s4 u2a4 sw2 u2b4 vss sg13_lv_nmos w=9u l=0.13u ng=1 rfmode=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xb2b4 dn u2b4 cap_cmim w=7.1u l=7.1u
+xb2b4 dn u2b4 cap_cmim w=7.1u l=7.4u
 xb2r4 u2a4 bias2 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
 xb2q4 u2b4 bias2 vss rppd w=0.5u l=10.55u b=6 ps=0.48u
 
 * fixed capacitance, split for symmetry
-xfix1 dp dn cap_cmim w=3.9u l=3.9u
-xfix2 dn dp cap_cmim w=3.9u l=3.9u
+xfix1 dp dn cap_cmim w=2.9u l=2.9u
+xfix2 dn dp cap_cmim w=2.9u l=2.9u
 
 * varactor
 * gates held near vdd through rppd, so gate-bulk runs from vdd down to 0 over
@@ -123,36 +125,36 @@ xfix2 dn dp cap_cmim w=3.9u l=3.9u
 * the rf model puts about 600 ohm of bulk resistance on every instance, and
 * the accumulation charge comes through the well, so the fingers are written
 * one by one (with well ties between them in the layout): 0.5u fingers of
-* 20u give a finger Q of 4 to 24 at 2.4 GHz
+* 21.2u give a finger Q of about 4 to 24 at 2.4 GHz
 * the coupling capacitor keeps the gate swing near 0.3 of the drain swing
 * at vtune 0, where gate-bulk is largest, and gives a fine range of 80 MHz
 * or more at ff, code 7
-xv1_1 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1_2 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1_3 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1_4 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1_5 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1_6 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1_7 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1_8 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1_9 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1_10 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1_11 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1_12 vtune vgp vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_1 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_2 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_3 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_4 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_5 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_6 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_7 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_8 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_9 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_10 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_11 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv2_12 vtune vgn vtune vtune sg13_lv_pmos w=20u l=0.5u ng=1 rfmode=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
-xv1c dp vgp cap_cmim w=19.5u l=19.5u
-xv2c dn vgn cap_cmim w=19.5u l=19.5u
+xv1_1 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1_2 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1_3 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1_4 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1_5 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1_6 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1_7 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1_8 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1_9 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1_10 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1_11 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1_12 vtune vgp vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_1 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_2 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_3 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_4 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_5 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_6 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_7 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_8 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_9 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_10 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_11 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv2_12 vtune vgn vtune vtune sg13_lv_pmos w=21.2u l=0.5u ng=1 rfmode=1 as=4.028p ad=4.028p ps=21.58u pd=21.58u
+xv1c dp vgp cap_cmim w=19.5u l=20.7u
+xv2c dn vgn cap_cmim w=19.5u l=20.7u
 * 5k sets a gate time constant near 10 ns, so a vtune step settles fast
 xv1r vgp vdd vss rppd w=0.5u l=9.5u b=0
 xv2r vgn vdd vss rppd w=0.5u l=9.5u b=0

@@ -11,10 +11,10 @@ xtn dn_tank gp_tank vdd xfmr
 * wire_gn_ohm, wire_dp_nh and wire_dn_nh that make layout prints
 * (build/layout/core.log), each tank branch weighted by its share of the
 * port's current at code 7
-rwdp dp_tank dp_spine 0.279
-lwdp dp_spine dp 0.0231n
-rwdn dn_tank dn_spine 0.279
-lwdn dn_spine dn 0.0231n
+rwdp dp_tank dp_spine 0.296
+lwdp dp_spine dp 0.0239n
+rwdn dn_tank dn_spine 0.296
+lwdn dn_spine dn 0.0239n
 rwgp gp_tank gp 1.95
 rwgn gn_tank gn 1.95
 

@@ -40,10 +40,10 @@ iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
 veno eno 0 {vdd}
 xtpo dpo_tank gno_tank vdd xfmr
 xtno dno_tank gpo_tank vdd xfmr
-rwdpo dpo_tank dpo_spine 0.279
-lwdpo dpo_spine dpo 0.0231n
-rwdno dno_tank dno_spine 0.279
-lwdno dno_spine dno 0.0231n
+rwdpo dpo_tank dpo_spine 0.296
+lwdpo dpo_spine dpo 0.0239n
+rwdno dno_tank dno_spine 0.296
+lwdno dno_spine dno 0.0239n
 rwgpo gpo_tank gpo 1.95
 rwgno gno_tank gno 1.95
 rwirefo irefo core_irefo 5.63

@@ -9,10 +9,10 @@ vbuffer vdd_buffer 0 {vdd}
 
 xtp dp_tank gn_tank vdd_core xfmr
 xtn dn_tank gp_tank vdd_core xfmr
-rwdp dp_tank dp_spine 0.279
-lwdp dp_spine dp 0.0231n
-rwdn dn_tank dn_spine 0.279
-lwdn dn_spine dn 0.0231n
+rwdp dp_tank dp_spine 0.296
+lwdp dp_spine dp 0.0239n
+rwdn dn_tank dn_spine 0.296
+lwdn dn_spine dn 0.0239n
 rwgp gp_tank gp 1.95
 rwgn gn_tank gn 1.95
 rwvss core_vss 0 0.297

@@ -12,10 +12,10 @@ veno eno 0 {vdd}
 
 xtpo dpo_tank gno_tank vdd xfmr
 xtno dno_tank gpo_tank vdd xfmr
-rwdpo dpo_tank dpo_spine {max(wire*0.279, 1u)}
-lwdpo dpo_spine dpo 0.0231n
-rwdno dno_tank dno_spine {max(wire*0.279, 1u)}
-lwdno dno_spine dno 0.0231n
+rwdpo dpo_tank dpo_spine {max(wire*0.296, 1u)}
+lwdpo dpo_spine dpo 0.0239n
+rwdno dno_tank dno_spine {max(wire*0.296, 1u)}
+lwdno dno_spine dno 0.0239n
 rwgpo gpo_tank gpo {max(wire*1.95, 1u)}
 rwgno gno_tank gno {max(wire*1.95, 1u)}
 rwirefo irefo core_irefo 5.63
