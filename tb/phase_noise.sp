@@ -6,6 +6,9 @@ tinstart phase noise at 1 MHz offset, a Leeson estimate from .noise and the tank
 * its drain noise but gives no negative resistance. Psig = A^2 / (2 Rp) with
 * A the differential amplitude of the running oscillator. Flicker
 * up-conversion and tail noise folding are outside this estimate.
+* tools/post_phase_noise.tcl adds the FM that the varactor gates' common-mode
+* noise makes, L = (K vn)^2 / (2 df^2), also an estimate: vn from .noise at
+* the copy's gates, K from two runs of the oscillator with the gates shifted.
 .include ../spice/tinstart.sp
 
 vsupply vdd 0 {vdd}
@@ -31,6 +34,12 @@ xdut vdd 0 en code2 code1 code0 vtune outp outn tinstart
 xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u
 iseed xdut.dn xdut.dp pulse(0 300u 2n 10p 10p 10p 1)
+
+* gate shift for the gain from the gates' common level to the frequency,
+* off in the first run and 10 ua out of each gate in the second
+.param gshift=0
+igsp xdut.xcore.vgp 0 dc {gshift}
+igsn xdut.xcore.vgn 0 dc {gshift}
 
 * the open-loop copy, block for block as in the top, with its wire loads
 * its pair gates sit at vdd, so the pair loads the tank and adds its drain
@@ -68,6 +77,9 @@ cwsleepo sleepo 0 20f
 cwawakeo awakeo 0 10f
 cwoutpo outpo 0 15f
 cwoutno outno 0 15f
+
+* common level of the copy's varactor gates, for its noise
+egcmo gcmo 0 vol='(v(xcoreo.vgp) + v(xcoreo.vgn)) / 2'
 
 * differential test current into the open-loop tank
 iinj dno dpo dc 0 ac 1
@@ -114,12 +126,23 @@ if not (noise_factor >= 1)
   quit 1
 end
 
+* common-mode noise of the copy's varactor gates at the offset
+let gate_noise = -1
+noise v(gcmo) iinj lin 3 0.999e6 1.001e6
+setplot ac1
+let gate_noise = noise3.onoise_spectrum[1]
+if not (gate_noise > 0)
+  echo "error: no gate noise"
+  quit 1
+end
+
 * amplitude of the running oscillator
 * the save list is given only here because one in force during .noise leaves
 * that analysis nothing to write. the oscillation grows from the kick within
 * about 10 ns, which the two swing windows check
-save v(xdut.dp) v(xdut.dn)
+save v(xdut.dp) v(xdut.dn) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 tran 5p 30n 0 5p
+write pn_gate_low.raw v(xdut.dp) v(xdut.dn) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 let tlast = time[length(time) - 1]
 if tlast < 29.9e-9
   echo "error: transient stopped at $&tlast s"
@@ -152,7 +175,8 @@ let noise_factor = ac1.noise_factor
 let psig = amp^2 / (2 * rp)
 let offset = 1e6
 let ratio = 2 * noise_factor * ac1.kt / psig * (f0 / (2 * ql * offset))^2
-let pn_1mhz_dbc = 10 * log10(ratio)
+let pn_leeson_dbc = 10 * log10(ratio)
+let gate_noise_nv = ac1.gate_noise * 1e9
 let f0_ghz = f0 * 1e-9
 let amp_mv = amp * 1e3
 echo "f0_ghz = $&f0_ghz"
@@ -160,7 +184,19 @@ echo "ql = $&ql"
 echo "rp_ohm = $&rp"
 echo "noise_factor = $&noise_factor"
 echo "amp_mv = $&amp_mv"
-echo "pn_1mhz_dbc = $&pn_1mhz_dbc"
+echo "pn_leeson_dbc = $&pn_leeson_dbc"
+echo "gate_noise_nv = $&gate_noise_nv"
+
+* the same run with the gates pulled down
+alterparam gshift=10u
+reset
+tran 5p 30n 0 5p
+let tlast = time[length(time) - 1]
+if tlast < 29.9e-9
+  echo "error: gate shift transient stopped at $&tlast s"
+  quit 1
+end
+write pn_gate_high.raw v(xdut.dp) v(xdut.dn) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 .endc
 
 .end
