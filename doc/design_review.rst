@@ -67,9 +67,10 @@ First review
    * - 6
      - Varactor oxide at the ends of the vtune range.
      - moderate
-     - The gates are held at vdd, which keeps the varactor on the accumulation side over vtune 0
-       to vdd (second review, case 1). The coupling ratio keeps the gate swing small where the
-       dc gate-bulk voltage is largest.
+     - The gates are held at vdd, less a drop at low vtune, which keeps the varactor on the
+       accumulation side over vtune 0 to vdd (second review, case 1, and the gate level below).
+       The coupling ratio keeps the gate swing small where the dc gate-bulk voltage is
+       largest.
      - tune bench at every corner, ``varactor_vgb_peak_v`` over vtune 0 to vdd, held to 1.5 V by
        the project's row ``varactor_oxide``. At ff, 1.32 V, 85 C it reads 1.42 V
        (``signoff sim signoff/tinstart.toml tune --corner ff_1p32V_85C``).
@@ -85,14 +86,64 @@ First review
 Gate level of the varactor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan asked for a gate level that does not follow vdd. That level cannot be found. At 2.4 GHz
-the sg13_lv pmos has its least capacitance near a gate-bulk voltage of -0.1 V, and the
-capacitance rises again in inversion from about -0.2 V (ff) to -0.4 V (ss). The vtune range
-itself follows vdd, so a fixed gate level at or below 1.08 V (the lowest supply) gives
--0.24 V of gate-bulk voltage at vtune = 1.32 V, inside the inversion rise at ff. The gates are
-therefore held at vdd through rppd, and the oxide rule is met by the coupling ratio instead. The
-cost is frequency pushing with vtune held, because the varactor's gate moves with vdd. The
-pushing row is a stretch row and stays listed as unmet.
+The varactor's gates are held at vdd through 5 kohm of rppd, less a drop that acts only at low
+vtune. Each gate feeds a sink on vtail (a sixteenth of the tail device) through a pmos gated by
+vtune and a pmos switch gated by sleep, both in a vdd well. At vtune 0 the gate sits 0.13 V (ss)
+to 0.22 V (ff, -40 C) below vdd, which is where the peak gate-bulk voltage is reached. As vtune
+rises the pmos loses its gate drive and the drop vanishes, so at vtune = vdd the gate is at vdd
+and the gate-bulk voltage stays out of the inversion rise of the capacitance, which at 2.4 GHz
+starts near -0.2 V at ff, 85 C. The switches open in power-down, so the sleep current is
+unchanged.
+
+The plan asked for a gate level that does not follow vdd. With source and drain on vtune such a
+level puts the capacitance minimum inside the vtune range at 1.32 V, since the range itself
+follows vdd (pushing attempt 1). With source and drain on vss the channel cannot invert and the
+curve stays monotonic, but a level near 1 V from the bias current spreads over the corners and
+carries the reference's noise onto both gates (pushing attempt 2). Frequency pushing therefore
+stays a stretch row that is unmet.
+
+.. list-table:: Trade for the varactor's oxide margin (extracted, ``signoff sim`` one bench at one
+   corner, before on the redrawn core and after with the drop)
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - varactor gate-bulk peak, ff, 1.32 V, 85 C
+     - 1.45 V
+     - 1.34 V
+   * - varactor gate-bulk peak, ff, 1.32 V, -40 C (crossing)
+     - 1.47 V
+     - 1.375 V
+   * - fine range at tt, ss and ff
+     - 98.5, 102.9 and 88.5 MHz
+     - 95.1, 93.0 and 87.5 MHz
+   * - vtune step settling (worst)
+     - 20.8 ns
+     - 13.3 ns
+   * - swing at ss, code 7 (band, core alone)
+     - 510.3 and 482.1 mV
+     - 491.5 and 466.3 mV
+   * - band margin at the crossings (low and high)
+     - 51 and 5.8 MHz
+     - 51.8 and 62.5 MHz
+   * - frequency pushing at tt
+     - 185.2 MHz/V
+     - 118.4 MHz/V
+   * - phase noise at tt (Leeson, then Leeson plus the gates' FM)
+     - -115.5 dBc/Hz
+     - -114.8 dBc/Hz
+   * - sleep at ff, 1.32 V, 85 C
+     - 1.465 uA
+     - 1.468 uA
+
+The bank capacitors grew from 7.1 um to 7.4 um in one direction and the fixed capacitors shrank
+from 3.9 um to 2.9 um, which restored the high band crossing that the RF devices' rings had
+taken. The varactor fingers grew from 20 um to 21.2 um and the coupling capacitors to 20.7 um in
+one direction, 6 % more varactor branch, to win back part of the fine range. The binding limit
+is the swing at ss, code 7: each of these additions and a smaller gate resistor costs swing
+there, and 100 MHz of fine range at ff cost 40 mV of it. The fine range's margin at ff is
+therefore 7.5 MHz, where it was 23.6 MHz before the RF devices.
 
 Seed and solver tolerance (finding 1)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -175,9 +226,9 @@ shortest simulation that would show it.
    * - 2
      - Wake-up judged on amplitude alone passes an output that is still off frequency.
      - serious
-     - The varactor gate level is vdd through rppd in power-down as well, so it needs no
-       generator and does not move at wake-up. Frequency settling is measured and held by the
-       project's row ``on_frequency``.
+     - The varactor gates sit at vdd through rppd in power-down, so no generator has to start.
+       The drop that forms at low vtune after the edge (gate level below) settles with the
+       bias. Frequency settling is measured and held by the project's row ``on_frequency``.
      - wakeup bench prints ``freq_settle_ns``: time from the edge until every ten-cycle
        frequency stays within 1 MHz of the frequency over 450 to 500 ns. 33.1 ns at tt. The
        measurement is tested on a synthetic settling chirp.
@@ -652,8 +703,13 @@ a row says otherwise; the row figures of the README come from the whole run name
    * - 22
      - Frequency pushing had been analysed once.
      - moderate
-     - PUSHING_FIX
-     - PUSHING_RUN
+     - Three attempts at a gate level that does not follow vdd, each on the schematic core
+       (doc/failures.rst, pushing attempts 1 to 3). The best, attempt 2, reads 26.7 MHz/V but
+       loses the fine range at ff or, with a larger coupling capacitor, 5 dB of phase noise to
+       the level's own noise, and is not kept. The varactor's gate drop (below) lowers pushing
+       as a side effect.
+     - pushing bench at tt: 118.4 MHz/V, against the stretch figure of 40 MHz/V, which stays
+       unmet and listed in signoff/pending with the best attempt.
    * - 23
      - bias_mirror xsdn1 reached 1.497 V drain-source at the enable edge, its source pulled to
        -0.18 V.
@@ -718,8 +774,13 @@ a row says otherwise; the row figures of the README come from the whole run name
        code 0 with vtune at vdd, which no row ran. ``make stress`` read 1.428 V at ff, 1.32 V,
        -40 C.
      - moderate
-     - OVERSHOOT_FIX
-     - OVERSHOOT_RUN
+     - The band bench wakes up a second time at code 0 and vtune = vdd, so every pair row sees
+       this case at every corner and crossing. That run read 1.489 V at ff, 1.32 V, -40 C: the
+       tail overshot by 59 % at the edge, because the reference's injector pulled its gate line
+       far past the settled level. The injector now has 5 kohm at its source
+       (doc/failures.rst, tail overshoot at fast, cold corner).
+     - Rows ``pair_drain_source`` and ``pair_drain_source_crossing``: 1.389 V at ff, 1.32 V,
+       -40 C (``signoff sim signoff/crossings.toml band``), and the whole run in the README.
 
 RF devices and gate contacts before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -256,3 +256,177 @@ fell from 22.5, 37.6 and 15.6 ns to 14.9, 21.3 and 13.7 ns at tt, ss and ff
 enabled, now reaches its operating point only through ngspice's transient
 fallback, which signoff notes. The pull-up's middle node is held only by two
 weakly conducting devices there. Its figure moved from 185.6 to 185.2 MHz/V.
+
+Band lost to the RF devices' rings
+----------------------------------
+
+The first cut of the core with the pair, the switches and the varactors drawn as the kit's RF
+devices lowered code 0 by 60 to 65 MHz (band bench at ff, 2.597 GHz against 2.657 GHz), which
+left the crossing row at ff, 1.32 V, 85 C with wcs passives under 2.54 GHz. Magic extracts the
+gate rings' capacitance to the guard rings and strips (about 100 fF more on each varactor gate,
+20 fF on each pair gate), and the first cut also carried Metal3 and Metal4 over the whole of
+every pair source beside the drains. The outer sources now carry those layers only over their
+last 4 um, the gate exits stack only at the contact rows, and the varactor gates are fed from
+one bus, which won back 18 MHz. The rest came back with the varactor network below.
+
+Phase-noise deck stopped with the tail's return resistor
+--------------------------------------------------------
+
+Once the top carried the tail's return as a resistor on the core's vss, the phase-noise deck
+stopped at ss with 'timestep too small' on that node at 0.18 ps, in the first step of its
+transient, on the sparse solver that .noise needs. The open-loop copy's core now returns to
+ground directly (0.5 mV at its operating point), the running oscillator keeps the top's
+return, and the deck's transient runs on gear, which reads -115.48 against -115.49 dBc/Hz at tt.
+
+Kit LVS deck with an empty schematic
+------------------------------------
+
+The kit's KLayout LVS deck, run on the drawn core to check that it reads the RF devices as
+such, reported 'Netlists don't match' with an empty schematic. Its reader builds devices from
+element lines only, not from subcircuit calls, and it reads a bent rppd one width longer than
+the kit's generator draws it. The run outside CI converts a copy of spice/core.sp to CDL device
+lines with the deck's resistor lengths, and passes with --ignore_top_ports_mismatch, because
+the generators' own pin labels become top-level pins.
+
+Power-down gate stack
+---------------------
+
+Swapping the power-down NAND's stack, so that the input that falls last sits next to awake,
+moved the stress of xsdn1 instead of removing it. awake rising under the upper device's gate
+lifted sdly_bb about 90 mV above vdd, and xsdn1 read 1.409 V gate-bulk (kick bench at ff).
+sdly_bb's inverter is now twice the size of the others, which holds the lift to 50 mV and the
+device to 1.370 V.
+
+Ringing in the kick bench
+-------------------------
+
+With the bias nodes saved, the kick bench at ff read 1.40 to 1.41 V of device stress on the
+power-down gate. The logic nodes alternated in sign on every 50 ps step after each edge
+(sdly_bb -0.083, +0.056, -0.035 V), which is trapezoidal ringing at the bench's maximum step
+with trtol 50, not the circuit. Runs at 10 and 5 ps showed none of it but took 27 and 47 s and
+moved the model's fitted tail shape to another minimum with the same rise. The bench now runs
+gear at its 50 ps step, which reads the 5 ps peaks within 5 mV in 7 s.
+
+Stress table on the extracted core
+----------------------------------
+
+The stress bench could not stay a plain deck once it ran the extracted core. Its save list must
+name every device terminal, the extracted core's unlabelled nets take their names from the
+layout's coordinates, ngspice's save takes no wildcards, and 'save all' writes every PSP
+instance's internal nodes (about 300 MB). The bench is now a command that writes its save list
+from the netlist it simulates. The extractor also lists drain and source in either order, so a
+group's drain-bulk figure is taken as the larger of the two junctions.
+
+Varactor gate drop
+------------------
+
+The varactor's gate-bulk voltage was raised off the 1.5 V rule by taking the gates below vdd at
+low vtune. The first versions failed as follows, each on the band or tune bench at ff or at
+ff, 1.32 V, -40 C.
+
+- Both gates to one node held 0.1 V below vdd by a resistor and a sink. The node is common
+  mode for the two gates, so a vtune step settled through three times the resistance
+  (tune_settle 43.6 ns at ff on the schematic core, limit 50). Each gate now has its own sink.
+- A drop at every vtune flattened the fine slope at ff from 11.1 to 3.1 MHz, because at
+  vtune = vdd the gate then reached -0.25 V against the bulk, where the capacitance at ff, 85 C
+  starts to rise again. A pmos on vtune now opens the path as vtune rises.
+- A capacitor of 150 fF from each gate to sleep gave the drop at once, but cut the fine range at
+  ff by 17 %.
+- The off sinks leaked 80 nA at ff, 85 C in power-down (sleep 1.548 uA against 1.465 uA). A
+  pmos switch on sleep now opens the path.
+- With the pmos's well on the gate net, the switch read 1.56 V gate-bulk at code 7 and
+  vtune = vdd in the stress runs. The pmos now sit in a vdd well.
+- 2.5 kohm gate resistors put the drop in place sooner but cost 13.5 mV of core_swing at ss,
+  because the resistor shunts the gate, whose swing is about 0.3 of the drain's. The resistors
+  stay at 5 kohm.
+- 18 % more varactor branch gave 98.4 MHz of fine range at ff but took core_swing at ss to
+  441.6 mV. The varactor branch grew by 6 % only (87.5 MHz and 466.3 mV).
+
+Pushing attempt 1
+-----------------
+
+The varactor gates were held, through their resistors, at a level of about 1 V that barely
+moves with vdd: a pmos follower over an nmos diode, both fed from a copy of the tail current,
+cut in power-down. Source and drain stayed on vtune. On the schematic core of the third landing
+pushing fell from 189.6 to 29.3 MHz/V at tt, but the tuning curve turned over wherever vtune
+passed the level by more than the onset of inversion (about 0.35 V at tt and 0.2 V at ff,
+85 C): the least fine step read -1.07 MHz at tt and -115 MHz at ff, and the fine range at ff
+-17.6 MHz. A 2.4 GHz C-V of one finger shows a flat minimum from -0.3 to +0.3 V and the
+inversion rise from -0.2 to -0.45 V over the corners, which the gate swing does not move. Not
+kept.
+
+Pushing attempt 2
+-----------------
+
+The same level, with the varactor's source and drain on vss and only the well on vtune, so that
+the channel cannot invert and the capacitance falls through deep depletion at every corner. On
+the schematic core of the third landing it read 30.1 MHz/V at tt with the fine range (113.3,
+118.0 and 89.9 MHz) and slope held at tt, ss and ff. Built again on the redrawn core's
+schematic, it read 26.7 MHz/V, but with today's bias the level is 0.79, 0.92 and 0.67 V at tt,
+ss and ff, 85 C, and at 0.67 V the varactor's capacitance swing is about half, so the fine range
+at ff fell to 65 MHz (row 80 MHz). A coupling capacitor of twice the area restored 108.5 MHz, but
+raised the gain from the level to the frequency to 86.8 MHz/V, and the level carries the
+reference's noise through vtail (40 nV/sqrt(Hz) at 1 MHz): the FM sideband alone is -112.2 dBc/Hz
+and the phase noise about -110.5 dBc/Hz at tt, against -115.5. A level on vtail itself holds the
+corners better but carries 58 nV/sqrt(Hz), -108.3 dBc/Hz of FM alone. A level both near 1 V and
+quiet needs a switched RC filter (about 2000 um2 and a one-shot), which was not built. Not kept.
+It also separates the varactor's source and drain from its bulk, where the specification
+describes them tied.
+
+Pushing attempt 3
+-----------------
+
+As attempt 2 with the nmos diode under the follower replaced by 26 kohm of rppd, so that the
+follower's source-gate voltage and the resistor's drop move in opposite directions over process
+and the level stays within 0.95 to 1.03 V at every corner. The fine range and slope held (116.6,
+109.4 and 104.6 MHz), but the tail current rises with vdd and the resistor passes that on: the
+level moved by 0.22 V/V and pushing read 44.5 MHz/V at tt, over the 40 MHz/V figure. Not kept.
+
+The drop network that was kept for the varactor's oxide (above) lowers pushing from 185.2 to
+118.4 MHz/V at tt, because the drop follows vtail rather than vdd at low vtune.
+
+Tail overshoot at fast, cold corner
+-----------------------------------
+
+With a second wake-up at code 0 and vtune = vdd in the band bench, the pair's drain-source
+peak read 1.489 V at ff, 1.32 V, -40 C (the rule is 1.5 V), and its gate-source 1.447 V. The
+tail current overshot its settled value by 59 % about 8 ns after the enable edge (kick bench at
+that corner, 1.90 against 1.20 mA), and the swing by 35 %. The reference's start-up injector,
+driven by a sense node that rises to 1.08 V there, pulled the pmos gate line 0.14 V below its
+settled level before the sensor turned it off, and every mirror of the reference overshot with
+it. Variants run on the kick, band and wake-up benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - injector
+     - tail overshoot, ff, -40 C
+     - pair drain-source (V)
+     - wake-up tt, ss, ff (ns)
+   * - 0.5u/0.5u (before)
+     - 59 %
+     - 1.489
+     - 15.5, 19.7, 14.0
+   * - 0.5u/1u
+     - 47 %
+     - 1.435
+     - 17.9, 18.4, 20.9
+   * - 0.5u/1.5u
+     - not run
+     - 1.383
+     - 29.0, 19.2, 28.1
+   * - 0.5u/0.5u with 10 kohm at its source
+     - 34 %
+     - 1.338
+     - 30.9, 42.5, 25.2
+   * - 0.5u/0.5u with 5 kohm at its source (kept)
+     - not run
+     - 1.398
+     - 18.8, 18.5, 19.7
+
+The injector now has 5 kohm at its source. The reference settles more slowly, so the wake-up
+rises by a few nanoseconds at tt and ff, and the model's error stays under 6.3 %.
+
+One bias mismatch run at ss before this change read one sample at 8.07 mS where the other 29 lay
+between 6.30 and 7.14 mS (a worktree with the varactor network's four new devices). After the
+change the same run reads 6.33 to 7.11 mS. The cause of the outlier was not isolated.

@@ -5,8 +5,8 @@ oscillator of a duty-cycled radio. A cross-coupled sg13_lv NMOS pair drives a he
 on each side. The outer winding carries the tank current at the drain, and the inner winding
 drives the gate of the opposite device, so the gates swing about vdd and above it. A two-phase
 kick pre-charges the tail at the enable edge, and the oscillator wakes up to a settled,
-on-frequency swing in under 200 ns at every corner. The core (pair, tail, bank, varactor and
-switches) is drawn in Magic Tcl and simulated extracted. The macro has one enable pin, a 3-bit coarse
+on-frequency swing in under 200 ns at every corner. The core (pair, tail and the tail mirror's
+input, bank, varactor and switches) is drawn in Magic Tcl and simulated extracted. The macro has one enable pin, a 3-bit coarse
 capacitor code and a fine tuning voltage, and runs from 1.08 to 1.32 V over -40 to 85 C. An
 envelope model in Verilog-A, fitted from block runs at each corner, follows the wake-up of the
 transistors. The datasheet is doc/datasheet.rst.
@@ -19,14 +19,15 @@ transistors. The datasheet is doc/datasheet.rst.
           |                                   |
  +--------+------------------ core -----------+----------------+
  | xm1 (dp, gate gp)   xm2 (dn, gate gn)   tail xm3 (vtail)    |
- | bank 3 bit (cap_cmim + nmos)   varactor (pmos)   drivers    |
- +------^-------------------^---------------------^------------+
-        | vtail             | code[2:0], vtune     | dp, dn
- +------+--------+                          +-----+------+
- | bias_mirror   |--------- vbuf ---------->| buffer     |--> outp, outn
- | enable buffer |<-- en                    | 2 x nmos SF|    (100 fF each)
- | kick one-shot |                          +------------+
- +------^--------+
+ | mirror input (iref)   bank 3 bit (cap_cmim + nmos)          |
+ | varactor (pmos) with gate drop   drivers                    |
+ +------^-------^-----------^---------------------^------------+
+        | vtail | iref      | code[2:0], vtune     | dp, dn
+ +------+-------+-+                         +-----+------+
+ | bias_mirror    |-------- vbuf ---------->| buffer     |--> outp, outn
+ | enable buffer  |<-- en                   | 2 x nmos SF|    (100 fF each)
+ | kick one-shot  |                         +------------+
+ +------^---------+
         | iref
  +------+--------+
  | bias_ref      |  beta multiplier on rppd, start-up
@@ -173,17 +174,25 @@ the benches.
 | block | file | content |
 |---|---|---|
 | xfmr | spice/xfmr.sp | lumped model of one helical transformer in the topology of "An equivalent lumped circuit model for on-chip helical transformers" (Section 2, Fig. 1b), fitted for Q = 10 at 2.4 GHz |
-| core | spice/core.sp | pair, tail, 3-bit cap_cmim bank with nmos switches, code drivers and a mid-supply bias for the open units, pmos varactor with gates held at vdd through rppd, power-down pull-down; the one drawn block |
+| core | spice/core.sp | pair, tail and the tail mirror's input fingers, 3-bit cap_cmim bank with nmos switches, code drivers and a mid-supply bias for the open units, pmos varactor with gates held at vdd through rppd less a drop at low vtune, power-down pull-down; the one drawn block |
 | bias_ref | spice/bias_ref.sp | constant-gm beta multiplier on rppd, start-up and power-down |
-| bias_mirror | spice/bias_mirror.sp | enable buffer, two-phase kick (replica pre-charge, then filter bypass), delayed power-down, tail mirror with rppd-cmim filter, buffer bias |
+| bias_mirror | spice/bias_mirror.sp | enable buffer, two-phase kick (replica pre-charge, then filter bypass), delayed power-down, rppd-cmim filter from iref to vtail, buffer bias |
 | buffer | spice/buffer.sp | two nmos source followers with mirrored sinks |
 
-The pair, the bank switches and the varactor run on the kit's RF model card (rfmode=1), which
-puts gate, bulk and well resistance on each instance, so they are written one instance per
-finger, as the extraction gives them. The varactor gates are held at vdd because the vtune range
-follows vdd. A fixed level would put the varactor's capacitance minimum inside the range at high
-supply and turn the tuning slope over (doc/design_review.rst). The cost is frequency pushing,
-which is a stretch figure and is unmet.
+The pair, the bank switches and the varactor are drawn as the kit's RF devices and run on its RF
+model card (rfmode=1), which puts gate, bulk and well resistance on each instance, so they are
+written one instance per finger, as the extraction gives them. The reference's current enters
+the core, where the tail mirror's input fingers sit in the tail's own array and share its source
+ties, so the mirror ratio sees neither the return's drop nor a gradient. The buffer's sinks
+mirror the same fingers through vbuf.
+
+The varactor gates are held at vdd because the vtune range follows vdd. A fixed level would put
+the varactor's capacitance minimum inside the range at high supply and turn the tuning slope
+over, and a level that does not follow vdd carries the bias noise onto the gates
+(doc/design_review.rst). At low vtune a sink on vtail takes each gate 0.13 to 0.22 V below vdd
+through a pmos that vtune turns off, which keeps the varactor's gate-bulk voltage 0.1 V or more
+inside the 1.5 V rule at the fast corner. The cost is frequency pushing, which is a stretch
+figure and is unmet.
 
 Power-down reaches the tail, the mirror and the reference about 1.5 ns after en falls, and
 releases them at once when en rises. An enable glitch shorter than that clears the kick's
@@ -193,13 +202,25 @@ the kick. A power-down of 5 ns or more gives a full kick.
 ## Layout
 
 The core is drawn by layout/core.tcl, a Magic Tcl script that places the kit's device generators
-and wires them: the pair interleaved about a common centroid with a dummy at each end, the tail
-below its common source, the bank units and the varactor halves mirrored about the vertical axis
-with n-well ties between varactor fingers, and the tank wires on TopMetal1 and TopMetal2. dp, dn,
-gp and gn leave at the top edge, the other ports at the bottom edge. `make layout` builds
-build/layout/core.gds and core.mag (never committed) and prints each tank path's squares, vias
-and resistance. The capacitance-only extraction leaves that resistance out, so the top carries
-it as one series resistor a port. `make core-png` draws doc/core_layout.png.
+and wires them. The pair is one RF device a side, mirrored about the vertical axis, with the
+guard ring and the gate ring of the kit's RF generator, so every finger's gate is contacted at
+both ends. The tail lies below the pair's common source, in one row with the mirror's three input
+fingers placed symmetrically among its groups and a dummy at each end. The bank units, the
+switches and the varactor halves, also drawn as RF devices, are mirrored about the axis, and the
+tank wires run on TopMetal1 and TopMetal2. layout/rfmark.py adds the text by which the kit's
+KLayout LVS deck recognises an RF device inside its ring. The tail's source ties share one tie
+row under a stack to TopMetal1, and two TopMetal2 straps take its current down the sides to a
+TopMetal2 vss pin along the bottom edge. dp, dn, gp and gn leave at the top edge, the other ports
+at the bottom edge. The core measures 60.80 by 239.25 um.
+
+`make layout` builds build/layout/core.gds and core.mag (never committed) and prints each tank
+path's squares, vias, resistance and, for the drains, the series inductance of the TopMetal2
+spines, computed in closed form by the geometric mean distance method. It also prints the
+resistance of every path that carries dc, from each device's ties to its pin, and the worst
+current density of each metal and cut layer at the fast corner's currents against the kit's
+limits in its technology LEF. The capacitance-only extraction leaves all of this out, so the top
+carries it: one series resistor and inductor a drain port, a resistor a gate port, and resistors
+in the tail's return and the iref line. `make core-png` draws doc/core_layout.png.
 
 ![core layout](doc/core_layout.png)
 
@@ -208,7 +229,8 @@ The project's own script measures two of the kit's rules on the drawn GDS
 outside a well within 20 um of a substrate tie (LU.b), and the spacing beside wide metal.
 layout/magic_drc.tcl counts Magic's own DRC errors on the flattened core. Both are rows of
 signoff/tinstart_core.toml, and tests/kit_rules.test draws a passing and a failing case for each
-rule.
+rule. layout/dc_paths.tcl reads the dc figures of the layout script's log for the rows on the
+tail's return (at most 1 ohm) and on each layer's current density.
 
 ## Verification
 
@@ -223,8 +245,8 @@ reason.
 | configuration | kind | content |
 |---|---|---|
 | signoff/tinstart.toml | models | every row of the specification and the project's own rows, whole circuit with the extracted core |
-| signoff/tinstart_core.toml | analog | the drawn core: DRC, LVS, extraction, core_swing, the kit-rule and Magic DRC rows, the layout fault |
-| signoff/crossings.toml | models | band and varactor oxide at the passives-against-transistors crossings and at ff, 1.32 V, -40 C |
+| signoff/tinstart_core.toml | analog | the drawn core: DRC, LVS, extraction, core_swing, the kit-rule, Magic DRC, dc-path and current-density rows, the layout fault |
+| signoff/crossings.toml | models | band, swing and every oxide and drain-source row at the passives-against-transistors crossings and at ff, 1.32 V, -40 C |
 
 From a fresh clone, the wake-up at the typical corner runs and prints its figures with
 
@@ -235,29 +257,30 @@ changed. The tests of the Tcl measurements and of the rule script run with
 
     make test
 
-CI (.ci/run) runs the tests, draws the core, runs `signoff run` whole on each configuration in
-signoff/, and prints signoff/pending.
+CI (.ci/run) draws the core and compiles the model, runs the tests and `signoff run` on the two
+small configurations side by side, then `signoff run` whole on signoff/tinstart.toml, and prints
+signoff/pending.
 
 | bench | content |
 |---|---|
 | tb/tank.sp | ac on one transformer, each winding with the other open; L, Q and self-resonance from Z11 and Z22 |
 | tb/wakeup.sp | whole macro, 100 ps enable edge through 1 kohm at 10 ns, 100 uV differential seed at the edge, code 7, vtune = vdd/2, vntol 1 nV, 510 ns |
-| tb/band.sp | from power-down at code 0 and vtune 0 through the kick, then mid fine voltage and code 7; frequencies, swings, outputs and every oxide peak from the enable edge |
+| tb/band.sp | from power-down at code 0 and vtune 0 through the kick, then mid fine voltage and code 7, then a second wake-up at code 0 and vtune = vdd; frequencies, swings, outputs, and every oxide, drain-source and junction peak from the first enable edge |
 | tb/codes.sp | all eight codes at vtune = vdd/2 in one run from the enabled operating point, 20 ns each |
 | tb/tune.sp | vtune in steps of vdd/4 at codes 0 and 7 in one run, with one timed step of vdd/8 |
 | tb/sleep.sp | supply current with en low at codes 0 and 7 and vtune 0 and vdd/2, from a transient |
 | tb/bias.sp | pair transconductance from a 1 mV differential gate step at start-up bias, from power-down |
 | tb/startup.sp | reference current after a supply ramp and after an enable toggle |
 | tb/rewake.sp | one power-down or glitch of length down in a running oscillation, one run for each |
-| tb/phase_noise.sp | Leeson estimate from .noise on an open-loop copy and the tank Q |
+| tb/phase_noise.sp | Leeson estimate from .noise on an open-loop copy and the tank Q, plus the FM of the varactor gates' common-mode noise (tools/post_phase_noise.tcl) |
 | tb/pushing.sp | code 3 at vdd 1.14 and 1.26 V, vtune held at 0.6 V |
-| tb/core_swing.sp | the core alone with both transformers, tail from a mirror diode at 146 uA, code 7 |
+| tb/core_swing.sp | the core alone with both transformers, 146 uA into the core's own mirror input, code 7 |
 | tb/tank_ac.sp | open-loop tank resistance, for `make tank-loss` only |
-| tb/kick.sp | bias_ref and bias_mirror alone with a copy of the tail device, from power-down; tail current against time and its fitted shape |
+| tb/kick.sp | bias_ref and bias_mirror alone with copies of the tail device and the mirror's input fingers, from power-down; tail current against time, its fitted shape, and the bias blocks' worst device voltage over the edge |
 | tools/model_bench.tcl | command bench model: tb/kick.sp, tb/model_core.sp at held tail currents, the fit, tb/model_envelope.sp on the model, tb/model_wakeup.sp on the transistors, and the wake-up error |
 | tb/supply_split.sp | supply current of each block, for `make supply-split` only |
 | tb/tune_curves.sp | all eight codes against vtune at tt, for `make tune-curves` only |
-| tb/stress.sp | every device's peak terminal voltages over a wake-up at ff, for `make stress` only |
+| tb/stress.sp | every device's peak terminal voltages over a wake-up on the extracted core, twelve cases at ff and ff, 1.32 V, -40 C, for `make stress` only; tools/stress.tcl writes its save list |
 
 The Tcl measurements in tools/ (raw file reader, port L and Q from Z, wake-up and frequency
 settling from a transient, tone frequency and amplitude over a window, and the model's fit of the
@@ -286,12 +309,14 @@ equations and the fit are in the datasheet.
 |---|---|---|
 | tests/faults/buffer_bias_from_supply.patch | the buffer bias resistor taken from vdd, so a current flows in power-down | sleep |
 | tests/faults/replica_phase_cut_short.patch | the replica phase's delay resistor ten times too short, so the tail starts late and the model's fitted tail shape moves | kick_rise |
-| tests/faults/pair_strip_loop_short.patch | layout/core.tcl's loop over the pair's strips stopping one short, so a drain of xm2 is left on a net of its own | lvs (tinstart_core) |
+| tests/faults/pair_strip_loop_short.patch | layout/core.tcl's loop over the pair's strips stopping one short, so the outer source of xm2 is left on a net of its own | lvs (tinstart_core) |
 
 signoff notes that the phase_noise and pushing benches, which start enabled, reach their
 operating point only through ngspice's transient fallback (doc/failures.rst). Both then run a
 settled oscillation before they measure.
 
-The sign-off options are trapezoidal integration, reltol 1e-3, trtol 50 and the KLU solver (the
-phase-noise deck returns to the sparse solver, which .noise needs). doc/design_review.rst compares
+The sign-off options are trapezoidal integration, reltol 1e-3, trtol 50 and the KLU solver. The
+phase-noise deck returns to the sparse solver, which .noise needs, and to gear for its transient,
+and the kick bench runs gear, at whose 50 ps step trapezoidal integration rings at the logic
+edges. doc/design_review.rst compares
 them with the earlier gear integration at reltol 1e-4 on the landed circuit.
