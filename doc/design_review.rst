@@ -332,9 +332,9 @@ designing; the figures that the rows judge are those of the whole run in the REA
 
 The bias bench now starts from power-down, and every one of its 90 mismatch samples reaches its
 operating point without the transient fallback. The phase-noise bench, whose .ac and .noise need
-the enabled operating point, takes it directly: dynamic gmin stepping at tt and ff, source
-stepping at ss, never the transient fallback. The buffer's comment now states the sink current
-that the mirror gives.
+the enabled operating point, took it directly on that circuit: dynamic gmin stepping at tt and
+ff, source stepping at ss, never the transient fallback. The buffer's comment now states the sink
+current that the mirror gives.
 
 Solver settings
 ~~~~~~~~~~~~~~~
@@ -672,10 +672,11 @@ a row says otherwise; the row figures of the README come from the whole run name
        followers (``vdb_peak_v``, ``vgb_peak_v``), which exceed the kit's generic 1.6 V by
        design and are held by no row. ``make stress`` runs every device on the extracted core
        at ff and at ff, 1.32 V, -40 C, codes 0 and 7, vtune 0, vdd/2 and vdd.
-     - The datasheet's reliability table from those twelve runs, and the rows
-       ``pair_oxide_gs``, ``pair_oxide_gd``, ``pair_drain_source``, ``follower_oxide_gs``,
-       ``varactor_oxide`` and ``bank_oxide`` and their crossing rows. See case 30 for the
-       pair's drain-source voltage at vtune = vdd.
+     - The rows ``pair_oxide_gs``, ``pair_oxide_gd``, ``pair_drain_source``,
+       ``follower_oxide_gs``, ``varactor_oxide`` and ``bank_oxide`` and their crossing rows, and
+       ``vdb_peak_v`` and ``vgb_peak_v`` (datasheet, Reliability). ``make stress`` has not been
+       run on the circuit named in the README. See case 30 for the pair's drain-source voltage
+       at vtune = vdd.
    * - 19
      - The pair's 18 um fingers were contacted at one end, while the kit's model assumes both,
        so the gate resistance was about four times the modelled value.
@@ -706,10 +707,11 @@ a row says otherwise; the row figures of the README come from the whole run name
      - Three attempts at a gate level that does not follow vdd, each on the schematic core
        (doc/failures.rst, pushing attempts 1 to 3). The best, attempt 2, reads 26.7 MHz/V but
        loses the fine range at ff or, with a larger coupling capacitor, 5 dB of phase noise to
-       the level's own noise, and is not kept. The varactor's gate drop (below) lowers pushing
-       as a side effect.
-     - pushing bench at tt: 118.4 MHz/V, against the stretch figure of 40 MHz/V, which stays
-       unmet and listed in signoff/pending with the best attempt.
+       the level's own noise, and is not kept. The varactor's gate drop (first review, gate
+       level of the varactor) lowers pushing as a side effect.
+     - Row ``pushing``: 118.4 MHz/V at tt in the whole run named in the README, against the
+       stretch figure of 40 MHz/V, which stays unmet and listed in signoff/pending with the best
+       attempt.
    * - 23
      - bias_mirror xsdn1 reached 1.497 V drain-source at the enable edge, its source pulled to
        -0.18 V.
@@ -774,13 +776,13 @@ a row says otherwise; the row figures of the README come from the whole run name
        code 0 with vtune at vdd, which no row ran. ``make stress`` read 1.428 V at ff, 1.32 V,
        -40 C.
      - moderate
-     - The band bench wakes up a second time at code 0 and vtune = vdd, so every pair row sees
-       this case at every corner and crossing. That run read 1.489 V at ff, 1.32 V, -40 C: the
-       tail overshot by 59 % at the edge, because the reference's injector pulled its gate line
-       far past the settled level. The injector now has 5 kohm at its source
-       (doc/failures.rst, tail overshoot at fast, cold corner).
-     - Rows ``pair_drain_source`` and ``pair_drain_source_crossing``: 1.389 V at ff, 1.32 V,
-       -40 C (``signoff sim signoff/crossings.toml band``), and the whole run in the README.
+     - Second wake-up in the band bench at code 0 and vtune = vdd. 5 kohm at the source of the
+       reference's start-up injector, so the tail no longer overshoots. Cost at ff: wake-up 14.0
+       to 19.7 ns (doc/failures.rst).
+     - Rows ``pair_drain_source`` and ``pair_drain_source_crossing`` at every corner and
+       crossing: 1.389 V at ff, 1.32 V, -40 C in the whole run named in the README, with a
+       wake-up of 20.2 ns at ff. Without the resistor the second wake-up read 1.489 V there
+       (``signoff sim signoff/crossings.toml band``).
 
 RF devices and gate contacts before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -253,8 +253,8 @@ the node at each edge, so the reference starts some 5 ns sooner at tt and the
 tail's overshoot at ss is smaller (kick bench, tail against time). The wake-up
 fell from 22.5, 37.6 and 15.6 ns to 14.9, 21.3 and 13.7 ns at tt, ss and ff
 (whole runs of .ci/run before and after). The pushing bench, which starts
-enabled, now reaches its operating point only through ngspice's transient
-fallback, which signoff notes. The pull-up's middle node is held only by two
+enabled, then reached its operating point only through ngspice's transient
+fallback, which signoff noted. The pull-up's middle node is held only by two
 weakly conducting devices there. Its figure moved from 185.6 to 185.2 MHz/V.
 
 Band lost to the RF devices' rings
@@ -425,7 +425,8 @@ it. Variants run on the kick, band and wake-up benches:
      - 18.8, 18.5, 19.7
 
 The injector now has 5 kohm at its source. The reference settles more slowly, so the wake-up
-rises by a few nanoseconds at tt and ff, and the model's error stays under 6.3 %.
+rose by 3.3 ns at tt and 5.7 ns at ff in these runs. The whole run of commit f7eeba6 reads
+19.3, 19.1 and 20.2 ns at tt, ss and ff, with the model within 7.7 % of the transistors.
 
 One bias mismatch run at ss before this change read one sample at 8.07 mS where the other 29 lay
 between 6.30 and 7.14 mS (a worktree with the varactor network's four new devices). After the

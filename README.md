@@ -6,9 +6,9 @@ on each side. The outer winding carries the tank current at the drain, and the i
 drives the gate of the opposite device, so the gates swing about vdd and above it. A two-phase
 kick pre-charges the tail at the enable edge, and the oscillator wakes up to a settled,
 on-frequency swing in under 200 ns at every corner. The core (pair, tail and the tail mirror's
-input, bank, varactor and switches) is drawn in Magic Tcl and simulated extracted. The macro has one enable pin, a 3-bit coarse
-capacitor code and a fine tuning voltage, and runs from 1.08 to 1.32 V over -40 to 85 C. An
-envelope model in Verilog-A, fitted from block runs at each corner, follows the wake-up of the
+input, bank, varactor and switches) is drawn in Magic Tcl and simulated extracted. The macro has
+one enable pin, a 3-bit coarse capacitor code and a fine tuning voltage, and runs from 1.08 to
+1.32 V over -40 to 85 C. An envelope model in Verilog-A, fitted from block runs at each corner, follows the wake-up of the
 transistors. The datasheet is doc/datasheet.rst.
 
 ```
@@ -36,17 +36,18 @@ transistors. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit e813ae2 on
-2026-12-25, which ran `signoff run` whole on signoff/crossings.toml, signoff/tinstart.toml and
-signoff/tinstart_core.toml. The tables were written by `make results` (tools/results_table.tcl)
-from that run's folders. "extracted" marks a bench whose netlist held the core as Magic extracted
-it from the drawn layout, with the other blocks, which are not drawn, as schematics. signoff's own
-table calls these rows "met on the schematic", and notes that xfmr, bias_ref, bias_mirror and
-buffer were simulated from their netlists with no layout extracted. "layout" marks the
-project's own measurements on the drawn GDS, and "model" the envelope model against the
-extracted transistors. A row that runs several cases (rewake) shows the worst of them, "not run"
-marks a corner at which the row's bench does not run, and the margin is the least distance to the
-limit over every corner, sample and case. The model.* figures are the model's fitted constants.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit f7eeba6 on 2026-12-26,
+with an empty HOME, which ran `signoff run` whole on signoff/crossings.toml, signoff/tinstart.toml
+and signoff/tinstart_core.toml. The tables were written by `make results` (tools/results_table.tcl)
+from that run's folders. "extracted" marks a bench whose netlist held the core as Magic extracted it
+from the drawn layout, with the other blocks, which are not drawn, as schematics. signoff's own
+table calls these rows "met on the schematic", and notes that xfmr, bias_ref, bias_mirror and buffer
+were simulated from their netlists with no layout extracted. "schematic" marks a bench of blocks
+that are not drawn, simulated from their netlists, "layout" the project's own measurements on the
+drawn GDS, and "model" the envelope model against the extracted transistors. A row that runs several
+cases (rewake) shows the worst of them, "not run" marks a corner at which the row's bench does not
+run, and the margin is the least distance to the limit over every corner, sample and case. The
+model.* figures are the model's fitted constants.
 
 The verdicts were SIGNOFF PASS for all three configurations, with both circuit faults and the
 layout fault caught. The stretch figure of pushing is unmet and stays in signoff/pending; phase
@@ -54,105 +55,121 @@ noise, the other stretch figure, is met.
 
 | tinstart row | limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | margin | source |
 |---|---|---|---|---|---|---|
-| wakeup | at most 200 ns | 14.91 | 21.3 | 13.7 | 179 ns | extracted |
-| band_high | at least 2.52 GHz | 2.689 | 2.721 | 2.657 | 0.137 GHz | extracted |
-| band_low | at most 2.36 GHz | 2.195 | 2.148 | 2.222 | 0.138 GHz | extracted |
-| swing_code0 | at least 400 mV | 940.3 | 692.9 | 1137 | 293 mV | extracted |
-| swing_code7 | at least 400 mV | 759.9 | 488.4 | 983.7 | 88.4 mV | extracted |
-| sleep | at most 2 uA | 0.04983 | 0.0006339 | 1.465 | 0.535 uA | extracted |
-| power | at most 8 mW, at tt_1p20V_27C only | 3.101 | not run | not run | 4.9 mW | extracted |
-| bias | at least 6.0 mS, at most 10.0 mS | 7.913 | 6.706 | 9.061 | 0.706 mS | extracted |
-| bias_mismatch | at least 6.0 mS, at most 10.0 mS, at tt_1p20V_27C only | 7.558 to 8.218 (30 samples) | not run | not run | 1.56 mS | extracted |
-| model | at most 15 % | 2.1 | 7.873 | 3.5 | 7.13 % | model |
-| function | at least 300 mV | 578.2 | 369.7 | 739.1 | 69.7 mV | extracted |
-| function_codes | at least 5 MHz, at tt_1p20V_27C only | 55.2 | not run | not run | 50.2 MHz | extracted |
-| startup_enable | at least 1 uA | 215.7 | 146.8 | 287.5 | 146 uA | schematic |
-| startup_ramp | at least 1 uA | 216 | 147.3 | 287.5 | 146 uA | schematic |
+| wakeup | at most 200 ns | 19.33 | 19.1 | 20.18 | 180 ns | extracted |
+| band_high | at least 2.52 GHz | 2.687 | 2.726 | 2.657 | 0.137 GHz | extracted |
+| band_low | at most 2.36 GHz | 2.189 | 2.138 | 2.218 | 0.142 GHz | extracted |
+| swing_code0 | at least 400 mV | 977.1 | 733.5 | 1173 | 333 mV | extracted |
+| swing_code7 | at least 400 mV | 768.4 | 490.8 | 986.3 | 90.8 mV | extracted |
+| sleep | at most 2 uA | 0.05008 | 0.0006713 | 1.468 | 0.532 uA | extracted |
+| power | at most 8 mW, at tt_1p20V_27C only | 3.139 | not run | not run | 4.86 mW | extracted |
+| bias | at least 6.0 mS, at most 10.0 mS | 7.941 | 6.742 | 9.092 | 0.742 mS | extracted |
+| bias_mismatch | at least 6.0 mS, at most 10.0 mS, at tt_1p20V_27C only | 7.591 to 8.287 (30 samples) | not run | not run | 1.59 mS | extracted |
+| model | at most 15 % | 5.319 | 7.69 | 6.67 | 7.31 % | model |
+| function | at least 300 mV | 585 | 373.2 | 743.7 | 73.2 mV | extracted |
+| function_codes | at least 5 MHz, at tt_1p20V_27C only | 56.63 | not run | not run | 51.6 MHz | extracted |
+| startup_enable | at least 1 uA | 215.7 | 147.4 | 287.5 | 146 uA | schematic |
+| startup_ramp | at least 1 uA | 215.9 | 147.3 | 287.5 | 146 uA | schematic |
 | tank_q_drain | at least 9.8, at most 10.2, at tt_1p20V_27C only | 10 | not run | not run | 0.199 | schematic |
 | tank_q_gate | at least 9.8, at most 10.2, at tt_1p20V_27C only | 10 | not run | not run | 0.198 | schematic |
 | tank_srf_drain | at least 8 GHz, at tt_1p20V_27C only | 9.759 | not run | not run | 1.76 GHz | schematic |
 | tank_srf_gate | at least 8 GHz, at tt_1p20V_27C only | 9.776 | not run | not run | 1.78 GHz | schematic |
-| phase_noise | at most -108 dBc/Hz (stretch) | -114.9 | -113.5 | -115.4 | 5.53 dBc/Hz | extracted |
-| pushing | at most 40 MHz/V, at tt_1p20V_27C only (stretch) | 185.2 | not run | not run | -145 MHz/V | extracted |
-| rewake | at most 200 ns | 14.6 (worst of 4) | 25.84 (worst of 4) | 23.46 (worst of 4) | 174 ns | extracted |
-| rewake_glitch | at most 200 ns, at tt_1p20V_27C, ss_1p08V_m40C only | 0 (worst of 3) | 20.55 (worst of 3) | not run | 179 ns | extracted |
-| on_frequency | at most 200 ns | 36.08 | 51.34 | 19.23 | 149 ns | extracted |
-| fine_range | at least 80 MHz | 116.2 | 115.4 | 103.6 | 23.6 MHz | extracted |
-| fine_slope | at least 1 MHz | 10.72 | 8.47 | 12.37 | 7.47 MHz | extracted |
-| varactor_oxide | at most 1.5 V | 1.316 | 1.182 | 1.45 | 0.05 V | extracted |
-| pair_oxide_gs | at most 1.5 V | 0.8582 | 0.7007 | 1.053 | 0.447 V | extracted |
-| bank_oxide | at most 1.5 V | 1.229 | 1.1 | 1.359 | 0.141 V | extracted |
-| function_code0 | at least 300 mV | 613.4 | 392 | 799.2 | 92 mV | extracted |
-| tune_settle | at most 50 ns | 18.76 | 18.03 | 20.01 | 30 ns | extracted |
-| bias_mismatch_slow | at least 6.0 mS, at most 10.0 mS, at ss_1p08V_m40C only | not run | 6.294 to 7.038 (30 samples) | not run | 0.294 mS | extracted |
-| bias_mismatch_fast | at least 6.0 mS, at most 10.0 mS, at ff_1p32V_85C only | not run | not run | 8.725 to 9.359 (30 samples) | 0.641 mS | extracted |
-| pair_oxide_gd | at most 1.5 V | 0.8369 | 0.6274 | 1.036 | 0.464 V | extracted |
-| kick_rise | at most 8 ns | 3.709 | 3.973 | 3.531 | 4.03 ns | schematic |
+| phase_noise | at most -108 dBc/Hz (stretch) | -114.8 | -113.7 | -114.9 | 5.74 dBc/Hz | extracted |
+| pushing | at most 40 MHz/V, at tt_1p20V_27C only (stretch) | 118.4 | not run | not run | -78.4 MHz/V | extracted |
+| on_frequency | at most 200 ns | 19.75 | 62.41 | 46.29 | 138 ns | extracted |
+| fine_range | at least 80 MHz | 95.14 | 92.96 | 87.51 | 7.51 MHz | extracted |
+| fine_slope | at least 1 MHz | 9.333 | 7.635 | 10.79 | 6.63 MHz | extracted |
+| varactor_oxide | at most 1.5 V | 1.201 | 1.086 | 1.324 | 0.176 V | extracted |
+| pair_oxide_gs | at most 1.5 V | 0.9767 | 0.7982 | 1.21 | 0.29 V | extracted |
+| bank_oxide | at most 1.5 V | 1.236 | 1.111 | 1.363 | 0.137 V | extracted |
+| pair_drain_source | at most 1.5 V | 1.053 | 0.8915 | 1.25 | 0.25 V | extracted |
+| follower_oxide_gs | at most 1.5 V | 0.8015 | 0.7989 | 0.8082 | 0.692 V | extracted |
+| function_code0 | at least 300 mV | 627.9 | 402.7 | 812.3 | 103 mV | extracted |
+| tune_settle | at most 50 ns | 10.83 | 13.32 | 11.96 | 36.7 ns | extracted |
+| bias_mismatch_slow | at least 6.0 mS, at most 10.0 mS, at ss_1p08V_m40C only | not run | 6.331 to 7.113 (30 samples) | not run | 0.331 mS | extracted |
+| bias_mismatch_fast | at least 6.0 mS, at most 10.0 mS, at ff_1p32V_85C only | not run | not run | 8.752 to 9.42 (30 samples) | 0.58 mS | extracted |
+| pair_oxide_gd | at most 1.5 V | 0.9614 | 0.7736 | 1.195 | 0.305 V | extracted |
+| kick_rise | at most 8 ns | 3.731 | 3.991 | 3.553 | 4.01 ns | schematic |
+| bias_stress | at most 1.5 V | 1.313 | 1.212 | 1.412 | 0.0879 V | schematic |
+| rewake | at most 200 ns | 17.83 (worst of 4) | 21.03 (worst of 4) | 24.53 (worst of 4) | 175 ns | extracted |
+| rewake_glitch | at most 200 ns, at tt_1p20V_27C, ss_1p08V_m40C only | 0 (worst of 3) | 20.37 (worst of 3) | not run | 180 ns | extracted |
 
 | tinstart_core row | limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | margin | source |
 |---|---|---|---|---|---|---|
-| core_swing | at least 400 mV | 491.7 | 464.2 | 501.4 | 64.2 mV | extracted |
+| core_swing | at least 400 mV | 499.5 | 466.3 | 516.4 | 66.3 mV | extracted |
 | lub_far | at most 0 um2 | 0 | 0 | 0 | 0 um2 | layout |
 | lub_worst | at most 20 um | 7.602 | 7.602 | 7.602 | 12.4 um | layout |
-| lub_nplus | at least 1 | 25 | 25 | 25 | 24 | layout |
-| lub_ties | at least 1 | 18 | 18 | 18 | 17 | layout |
+| lub_nplus | at least 1 | 33 | 33 | 33 | 32 | layout |
+| lub_ties | at least 1 | 7 | 7 | 7 | 6 | layout |
 | wide_space_m1 | at most 0 | 0 | 0 | 0 | 0 | layout |
 | wide_space_m2to5 | at most 0 | 0 | 0 | 0 | 0 | layout |
 | wide_space_10um | at most 0 | 0 | 0 | 0 | 0 | layout |
 | wide_space_tm2 | at most 0 | 0 | 0 | 0 | 0 | layout |
 | magic_drc | at most 0 | 0 | 0 | 0 | 0 | layout |
+| tail_return | at most 1 ohm | 0.2974 | 0.2974 | 0.2974 | 0.703 ohm | layout |
+| density_m1 | at most 1 | 0.7624 | 0.7624 | 0.7624 | 0.238 | layout |
+| density_m2to5 | at most 1 | 0.77 | 0.77 | 0.77 | 0.23 | layout |
+| density_via1to4 | at most 1 | 0.275 | 0.275 | 0.275 | 0.725 | layout |
+| density_topvia1 | at most 1 | 0.0357 | 0.0357 | 0.0357 | 0.964 | layout |
+| density_topmetal1 | at most 1 | 0.0081 | 0.0081 | 0.0081 | 0.992 | layout |
+| density_topvia2 | at most 1 | 0.0192 | 0.0192 | 0.0192 | 0.981 | layout |
+| density_topmetal2 | at most 1 | 0.0116 | 0.0116 | 0.0116 | 0.988 | layout |
 
 | crossings row | limit | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs | ff_1p32V_m40C | margin | source |
 |---|---|---|---|---|---|---|
-| band_low_crossing | at most 2.34 GHz | 2.295 | 2.1 | 2.258 | 0.0454 GHz | extracted |
-| band_high_crossing | at least 2.54 GHz | 2.798 | 2.586 | 2.715 | 0.0458 GHz | extracted |
-| swing_code7_crossing | at least 400 mV | 683.9 | 748.6 | 865.8 | 284 mV | extracted |
-| varactor_oxide_crossing | at most 1.5 V | 1.191 | 1.438 | 1.472 | 0.028 V | extracted |
+| band_low_crossing | at most 2.34 GHz | 2.288 | 2.099 | 2.252 | 0.0518 GHz | extracted |
+| band_high_crossing | at least 2.54 GHz | 2.786 | 2.603 | 2.71 | 0.0626 GHz | extracted |
+| swing_code7_crossing | at least 400 mV | 700.4 | 755.6 | 877.5 | 300 mV | extracted |
+| varactor_oxide_crossing | at most 1.5 V | 1.104 | 1.321 | 1.347 | 0.153 V | extracted |
+| pair_oxide_gs_crossing | at most 1.5 V | 0.8855 | 0.9879 | 1.352 | 0.148 V | extracted |
+| pair_oxide_gd_crossing | at most 1.5 V | 0.868 | 0.9717 | 1.341 | 0.159 V | extracted |
+| pair_drain_source_crossing | at most 1.5 V | 0.9694 | 1.058 | 1.389 | 0.111 V | extracted |
+| follower_oxide_gs_crossing | at most 1.5 V | 0.8333 | 0.7638 | 0.8102 | 0.667 V | extracted |
+| bank_oxide_crossing | at most 1.5 V | 1.119 | 1.344 | 1.349 | 0.151 V | extracted |
 
 | figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C |
 |---|---|---|---|
-| wakeup.tail_ma | 1.16 | 0.7772 | 1.544 |
-| wakeup.amp_final_mv | 761.2 | 490.6 | 985.3 |
-| wakeup.freq_ghz | 2.195 | 2.148 | 2.222 |
-| wakeup.seed_floor_uv | 20.58 | 5.35 | 36.02 |
-| band.tail_code0_ma | 1.157 | 0.7824 | 1.536 |
-| band.tail_code7_ma | 1.162 | 0.7783 | 1.542 |
-| band.out_amp_code7_mv | 576.9 | 367.5 | 738.1 |
-| band.vds_peak_v | 0.9612 | 0.7671 | 1.154 |
-| tune.range_code0_mhz | 176.7 | 229.5 | 153.1 |
-| tune.range_code7_mhz | 116.2 | 115.4 | 103.6 |
-| tune.step_mhz | 27.75 | 22.75 | 34.13 |
-| tune.varactor_vgb_peak_v | 1.312 | 1.166 | 1.451 |
-| codes.max_step_mhz | 88.21 | not run | not run |
-| phase_noise.ql | 6.246 | 6.958 | 5.603 |
-| phase_noise.noise_factor | 4.137 | 3.871 | 4.29 |
-| phase_noise.amp_mv | 844.9 | 566.1 | 1074 |
-| model.wakeup_ns | 15.2 | 23.23 | 14.11 |
-| model.wakeup_transistor_ns | 14.88 | 21.53 | 13.63 |
-| model.tail_ma | 1.139 | 0.7749 | 1.515 |
-| model.share | 0.8003 | 1.124 | 0.7001 |
-| model.tau_rise_ns | 1.213 | 1.657 | 0.9567 |
-| model.delay_ns | 9.735 | 13.34 | 7.099 |
-| model.width_ns | 1.829 | 1.367 | 1.323 |
-| model.kick | 0.2548 | 0.371 | -0.04526 |
-| model.tau_kick_ns | 2.975 | 6.332 | 33.99 |
-| model.tail_fit_rms_pct | 1.145 | 1.586 | 0.5186 |
-| model.decay_per_ns | 0.8418 | 0.8396 | 0.864 |
-| model.growth_per_ns | 1.216 | 0.8685 | 1.558 |
-| model.growth_low_per_ns | 0.7883 | 0.5068 | 1.071 |
-| model.gain | 2.43 | 2.05 | 2.785 |
-| model.gain_power | 0.6649 | 0.6806 | 0.6587 |
-| model.limit_v | 0.7895 | 0.536 | 1.01 |
-| model.limit_power | 0.8573 | 0.8299 | 0.823 |
-| model.freq_ghz | 2.212 | 2.161 | 2.241 |
+| wakeup.tail_ma | 1.165 | 0.7809 | 1.552 |
+| wakeup.amp_final_mv | 771.5 | 495.3 | 990 |
+| wakeup.freq_ghz | 2.189 | 2.139 | 2.217 |
+| wakeup.seed_floor_uv | 15.85 | 7.229 | 24.19 |
+| band.tail_code0_ma | 1.154 | 0.7817 | 1.531 |
+| band.tail_code7_ma | 1.164 | 0.7782 | 1.547 |
+| band.out_amp_code7_mv | 582.5 | 369.3 | 741.5 |
+| band.vds_peak_v | 1.053 | 0.8915 | 1.25 |
+| tune.range_code0_mhz | 127.6 | 165.8 | 120.7 |
+| tune.range_code7_mhz | 95.14 | 92.96 | 87.51 |
+| tune.step_mhz | 14.22 | 13.93 | 17.74 |
+| tune.varactor_vgb_peak_v | 1.159 | 1.049 | 1.26 |
+| codes.max_step_mhz | 86.27 | not run | not run |
+| phase_noise.ql | 6.246 | 6.926 | 5.64 |
+| phase_noise.noise_factor | 4.156 | 3.879 | 4.337 |
+| phase_noise.amp_mv | 872.7 | 596.5 | 1098 |
+| model.wakeup_ns | 18.13 | 17.6 | 18.43 |
+| model.wakeup_transistor_ns | 19.15 | 19.07 | 19.74 |
+| model.tail_ma | 1.145 | 0.7787 | 1.522 |
+| model.share | 2.035 | 1.064 | 0.6725 |
+| model.tau_rise_ns | 1.57 | 1.582 | 0.9294 |
+| model.delay_ns | 4.686 | 18.36 | 8.13 |
+| model.width_ns | 2.521 | 1.663 | 1.263 |
+| model.kick | -0.08411 | 0.2596 | -0.1879 |
+| model.tau_kick_ns | 29.8 | 1.692 | 16.16 |
+| model.tail_fit_rms_pct | 1.175 | 2.201 | 0.7842 |
+| model.decay_per_ns | 0.8433 | 0.8409 | 0.8612 |
+| model.growth_per_ns | 1.233 | 0.8722 | 1.598 |
+| model.growth_low_per_ns | 0.8128 | 0.5136 | 1.131 |
+| model.gain | 2.447 | 2.043 | 2.836 |
+| model.gain_power | 0.6666 | 0.6642 | 0.6248 |
+| model.limit_v | 0.7952 | 0.5386 | 1.016 |
+| model.limit_power | 0.8513 | 0.8281 | 0.7973 |
+| model.freq_ghz | 2.206 | 2.151 | 2.236 |
 
-The whole `.ci/run` took 16 minutes 11 seconds on 8 cores, with 86.6 minutes of processor time
-(user and system). The run times of the simulations, from the file times in the run folders, add
-up to 86 minutes: wakeup 1208 s for its three corners (415 s at ff, the longest run), rewake 1205 s
-for its 18 cases (at most 110 s each), tune 724 s, phase_noise 388 s, model 365 s (at most 126 s),
-band 359 s, crossings 318 s, bias 230 s for its 93 runs, codes 137 s, tinstart_core 100 s,
-pushing 76 s, and under 30 s each for kick, sleep, startup and tank. No run took more than 10
-minutes.
+The whole `.ci/run` took 16 minutes 20 seconds on 8 cores, with 112.2 minutes of processor time
+(user and system), within the budget of 120 core-minutes. The run times of the simulations, from
+the file times in the run folders, add up to 109 minutes: rewake 1421 s for its 18 cases (at most
+140 s each), wakeup 1192 s for its three corners (408 s at ff, the longest run), phase_noise 969 s
+(at most 355 s), tune 832 s, crossings 547 s, band 507 s, model 361 s (at most 130 s), bias 265 s
+for its 93 runs, tinstart_core 181 s, codes 140 s, pushing 69 s, and under 40 s each for kick,
+sleep, startup and tank. No run took more than 10 minutes.
 
 ## Ports
 
@@ -311,9 +328,9 @@ equations and the fit are in the datasheet.
 | tests/faults/replica_phase_cut_short.patch | the replica phase's delay resistor ten times too short, so the tail starts late and the model's fitted tail shape moves | kick_rise |
 | tests/faults/pair_strip_loop_short.patch | layout/core.tcl's loop over the pair's strips stopping one short, so the outer source of xm2 is left on a net of its own | lvs (tinstart_core) |
 
-signoff notes that the phase_noise and pushing benches, which start enabled, reach their
-operating point only through ngspice's transient fallback (doc/failures.rst). Both then run a
-settled oscillation before they measure.
+signoff notes that the phase_noise bench, which starts enabled, reaches some of its operating
+points only through ngspice's transient fallback: all five of them at tt and two of the five at ss
+in the run named under Results. It then runs a settled oscillation before it measures.
 
 The sign-off options are trapezoidal integration, reltol 1e-3, trtol 50 and the KLU solver. The
 phase-noise deck returns to the sparse solver, which .noise needs, and to gear for its transient,
