@@ -1,14 +1,14 @@
 # tinstart
 
 tinstart is a 2.4 GHz transformer-feedback LC oscillator hard macro on IHP SG13G2, the local
-oscillator of a duty-cycled radio. A cross-coupled sg13_lv NMOS pair drives a helical transformer
-on each side. The outer winding carries the tank current at the drain, and the inner winding
-drives the gate of the opposite device, so the gates swing about vdd and above it. A two-phase
-kick pre-charges the tail at the enable edge, and the oscillator wakes up to a settled,
-on-frequency swing in under 200 ns at every corner. The core (pair, tail and the tail mirror's
-input, bank, varactor and switches) is drawn in Magic Tcl and simulated extracted. The macro has
-one enable pin, a 3-bit coarse capacitor code and a fine tuning voltage, and runs from 1.08 to
-1.32 V over -40 to 85 C. An envelope model in Verilog-A, fitted from block runs at each corner, follows the wake-up of the
+oscillator of a duty-cycled radio. A cross-coupled sg13_lv NMOS pair drives a helical transformer on
+each side. The outer winding carries the tank current at the drain, and the inner winding drives the
+gate of the opposite device, so the gates swing about vdd and above it. A two-phase kick pre-charges
+the tail at the enable edge, and the oscillator wakes up to a settled, on-frequency swing in under
+200 ns at every corner. The core (pair, tail and the tail mirror's input, bank, varactor and
+switches) is drawn in Magic Tcl and simulated extracted. The macro has one enable pin, a 3-bit
+coarse capacitor code and a fine tuning voltage, and runs from 1.08 to 1.32 V over -40 to 85 C. An
+envelope model in Verilog-A, fitted from block runs at each corner, follows the wake-up of the
 transistors. The datasheet is doc/datasheet.rst.
 
 ```
@@ -334,6 +334,6 @@ in the run named under Results. It then runs a settled oscillation before it mea
 
 The sign-off options are trapezoidal integration, reltol 1e-3, trtol 50 and the KLU solver. The
 phase-noise deck returns to the sparse solver, which .noise needs, and to gear for its transient,
-and the kick bench runs gear, at whose 50 ps step trapezoidal integration rings at the logic
-edges. doc/design_review.rst compares
-them with the earlier gear integration at reltol 1e-4 on the landed circuit.
+and the kick bench runs gear, at whose 50 ps step trapezoidal integration rings at the logic edges.
+doc/design_review.rst compares them with the earlier gear integration at reltol 1e-4 on the landed
+circuit.
